@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and
+the plan and worked each case by hand. A second review of the plan added three more cases (S1 to
+S3). This table keeps each finding that held, how the design now answers it, and the testbench or
+test that covers it. "signoff run" means the whole sign-off of signoff/appian.toml, where every
+row is run at each corner it names; figures for each row are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or answer
+     - Covered by
+   * - R1
+     - critical
+     - At ss_cold and ss_hot, 1.62 V, a 35 ohm load line and ladder taps set at 1.8 V leave
+       P1dB at the load between 3 and 9.3 dBm.
+     - 480 um devices and a 40 ohm load line, chosen so M1's share of the swing stays near a
+       third. The ladder's bottom is a diode at M2's current density, so M1 and M2 split equally
+       at every supply (0.45 V each at ss_cold, 1.62 V).
+     - power at ss_cold and ss_hot (rows p1db, efficiency); the ladder split at 1.62 and 1.98 V
+       is in the design notes (scratch operating points).
+   * - R2
+     - major
+     - An 11 nH choke with Q = 10 drops 0.3 V and burns about a fifth of the rail power.
+     - The choke is 2.2 nH (34 ohm), the match's shunt element, with 3.4 ohm of series
+       resistance in pa_match_out.
+     - power at every corner (efficiency).
+   * - R3
+     - major
+     - A self-biased inverter at 1.08 V and -40 C sits in weak inversion and loses about 7 dB.
+     - Split-gate inverter: Rf biases the NMOS gate, the PMOS gate is coupled by its own
+       cap_cmim and biased at vbp, a copy of the bench current.
+     - sparam and power at ss_cold; loop at every corner.
+   * - R4
+     - minor
+     - The match does not filter H2, which sits near -10 to -15 dBc.
+     - No trap: the stretch row harmonic2 stays printed and unmet.
+     - power prints h2_dbc at every corner.
+   * - R5
+     - minor
+     - The reference sits at Vds = Vgs while M1's Vds follows the ladder, so DIBL moves the
+       quiescent current.
+     - The reference takes 3/4 of the bench current, which keeps M1 inside 3 to 6 mA over the
+       corners.
+     - power at ff_cold and ff_hot, 1.98 V (stress and efficiency).
+   * - R6, R12
+     - critical
+     - At vddl = 1.32 V the header's |Vgs| is the whole rail, and in power-down with the drive on
+       the inverter can pull the header's drain below vss.
+     - The header's gate comes from an rppd divider to about 0.1 V. In power-down an hv NMOS
+       grounds the driver input and a diode-connected NMOS keeps vdrv near vddl.
+     - power and powerdown print the header's peak on its own line (vpk_header).
+   * - R7
+     - critical
+     - A choke with 10 ohm or more of series resistance cuts the fundamental at 1.62 V to 7 to
+       8 dBm.
+     - As R2.
+     - power at ss_cold and ss_hot.
+   * - R8
+     - major
+     - The powerdown deck judged stress at a drive of its own choosing, the power sweep could end
+       before 3 dB past compression, and short steps left the bias unsettled.
+     - Both decks run the same stepped sweep, find their own input P1dB, and run one settled step
+       at exactly 3 dB past it. A sweep that never compresses writes no stress level, and the run
+       fails.
+     - power and powerdown; tests/test_sweep.py includes a sweep that never compresses.
+   * - R9
+     - major
+     - One instant of a current that carries RF reads anything within 30 uA of the true value.
+     - idd_ua is averaged over whole RF periods at the end of the run, and printed again with the
+       drive off.
+     - powerdown at ff_hot; the averaging is tested on a DC current plus a sine.
+   * - R10
+     - major
+     - Raising pd under drive kicks the drain through the choke, about 75% of it onto M3.
+     - powerdown starts enabled and driven, raises pd with a real edge and takes vstress over the
+       whole run. pd reaches the g1 clamp through an rppd and cap_cmim filter, so M1 turns off
+       over more than 10 ns.
+     - powerdown at every corner, both rails at their maximum.
+   * - R11
+     - critical
+     - An M1 sized for ss_hot carries 36 to 45 mA at ff, saturates the stack and takes M1's |Vgd|
+       to about 1.31 V.
+     - The stress budget is taken from the saturated swing. The driver's rail sits about 0.12 V
+       under vddl at ff, so the drive into g1 is bounded.
+     - power at ff_cold and ff_hot, 1.98 V, and the 20 mismatch samples at each.
+   * - R13
+     - major
+     - The ladder gives g2 a time constant near 55 ns, so 100-cycle steps do not settle.
+     - Steps of 250 cycles, justified by a recorded comparison against longer steps.
+     - make step-compare; the record is in the README.
+   * - R14
+     - major
+     - 9.5 dBm at the load and 25% efficiency at 1.62 V allow at most 20 mA of stack current.
+     - The 40 ohm load line needs less current for the same power.
+     - power at the slow corners (efficiency).
+   * - R15
+     - minor
+     - Total power and power-down current add up to more than planned.
+     - Ladder of about 285 kohm, driver current near 4 mA at tt, power-down parts sized for leakage at
+       85 C.
+     - powerdown at ff_hot; power at tt (total_power).
+   * - S1
+     - major
+     - Ladder taps at fixed fractions of vdd cannot give M1 enough Vds at 1.62 V and keep it
+       under 1.32 V peak at 1.98 V.
+     - The ladder's bottom returns to a diode at M2's current density, so g2 follows
+       (vdd + Vgs)/2 and g3 sits one small drop under vdd.
+     - power at ss_cold (p1db) and at 1.98 V (stress).
+   * - S2
+     - major
+     - Equal peaks do not prove equal swing, and no figure measured the swing.
+     - power prints each device's fundamental Vds at P1dB and their ratio (swing_ratio).
+     - A row on swing_ratio comes with the drawn core; until then it is printed and listed in
+       signoff/pending.
+   * - S3
+     - major
+     - vbp has no off level, so the driver's PMOS conducts in power-down.
+     - vbp is a PMOS diode from vddl pulled down by an NMOS copy of the bench current, with an
+       rppd pull-up that takes it to vddl in power-down.
+     - powerdown at ff_hot (idd_ua and idd_off_ua).

@@ -1,0 +1,21 @@
+* pa_stack: three stacked sg13_lv NMOS with falling gate shunts
+
+.subckt pa_stack drain g1 g2 g3 vss
+
+* stack, identical devices
+* 96 x 5 um: 1/gm near a third of the 40 ohm load line, so M1's share of the swing stays near a third
+XM1 d1 g1 vss vss sg13_lv_nmos w=480u l=0.13u ng=96
+XM2 d2 g2i d1 vss sg13_lv_nmos w=480u l=0.13u ng=96
+XM3 drain g3i d2 vss sg13_lv_nmos w=480u l=0.13u ng=96
+
+* gate stoppers
+* about 25 ohm of rppd: damps the gate loop, small next to Cgs's reactance at 2.44 GHz
+XR2 g2 g2i vss rppd w=10u l=0.8u b=0
+XR3 g3 g3i vss rppd w=10u l=0.8u b=0
+
+* gate shunts
+* 2.4 pF and 0.38 pF: fundamental Vds within 15% across the three at tt, set by a power sweep
+XC2 g2 vss cap_cmim w=40u l=40u
+XC3 g3 vss cap_cmim w=16u l=16u
+
+.ends pa_stack
