@@ -23,8 +23,49 @@ harmonic sees a high impedance, so M3's peak Vds was 0.28 V above its quiescent 
 the output match, with the choke cut to 2.2 nH to resonate it, brought M3's peak to 1.15 V for
 0.2 dB less output power.
 
+Bias
+----
+
+Each of these was met in scratch runs of pa_bias with the stack and ladder as its load.
+
+**Mirror rail 0.2 V under vddl at tt.** A 10 um hv PMOS switch was too weak for the 100 to 150 uA
+that the mirror draws. It is now 80 um, which leaves 43 mV at ss_cold and the iref pin near 0.46 V.
+
+**vbp's copy gave only 32 to 36 uA at ss_cold.** The copy first shared the reference's gate, a
+0.13 um device, and lost current to DIBL at its low Vds; it also picked up g1's RF. It now has its
+own 1 um diode fed by a third mirror output.
+
+**The vbp copy held the whole rail in power-down.** With vbp pulled to vddl nothing stood between
+vbp and the lv copy. An hv NMOS cascode, gated by the switched rail, now takes that voltage and cuts
+the copy's leakage, so vbp ends within 0.1 mV of vddl.
+
+**g1's average fell 85 mV under drive.** RF coming back through Rb reached the reference diode,
+which rectified it. A 1 pF cap_cmim on the reference node leaves 0.7 mV.
+
+**Mirror output at 1.27 V on the enable edge (ff_cold).** Once the reference carried 1 pF, the
+switched rail jumped to vddl in under 1 ns while the reference was still at vss. The switch's gate
+now takes the filtered pd, so the rail rises over about 10 ns and the peak is 1.09 V.
+
+**M1 at 6.2 mA at ff_hot.** The stack grew from 72 to 96 fingers, and the reference's share of the
+bench current was cut to 3/4.
+
 Driver
 ------
+
+**Gain of 14.6 dB at ss_hot** once the stack grew to 480 um and Cg1 to about 0.8 pF. A wider header,
+Cc of 3.5 pF, larger input blocks and Rf of 2.9 kohm brought it to 15.7 dB (sparam, schematic).
+
+**g1 clipped early on the upper side.** With a 64 um inverter NMOS, out sat at 0.72 V. The NMOS is
+now 96 um.
+
+**Inverter PMOS over budget in power-down under drive.** With the input clamp on the feedback node,
+the PMOS's own input cap still carried the drive to its gate, and its |Vgd| reached 1.4 to 1.6 V.
+The clamp now shorts rfin, and a 300 kohm pull-up from vdrv lifts out to about 0.16 V, which keeps
+the PMOS's |Vgd| near 1.14 V.
+
+**Loop gain with the wrong sign.** The first loop script took both injection currents into the
+node, so a passive network gave a non-zero loop gain. Both currents are now taken along the wire,
+and a passive-network test guards it.
 
 **Inverter devices at the 1.32 V limit.** With the inverter fed straight from the header, a drive
 3 dB past compression clipped out from rail to rail, so the inverter NMOS and PMOS each held the
@@ -34,3 +75,28 @@ the inverter draws almost no current. The inverter now runs from its own rail vd
 rppd and 20 pF of cap_cmim, which drop about 0.12 V at ff_hot's current. The vbp diode in pa_bias
 sits behind 96 times that resistor at 1/96 of the current, so the PMOS copy keeps its ratio. The
 same run then read 1.235 V (inverter PMOS) with P1dB at 12.5 dBm.
+
+Testbenches
+-----------
+
+**S-parameters were not saved.** A `save none` line removed the S vectors from the sp analysis. The
+line is gone.
+
+**The stress level could not come back into the deck.** ngspice's `source` of a command file
+replaced the circuit, so the sweep script now hands the drive back as an ASCII rawfile that the
+deck reads with `load`.
+
+**A stress vector overwrote the load node.** stress.inc named a vector `out`, the same as the load
+node. The driver's vectors are now drv_*.
+
+**A power run took 7 minutes.** The first sweep had 18 steps of 450 cycles. It now has 11 steps of
+300 cycles, backed by the recorded comparison in doc/step_compare.txt (P1dB within 0.04 dB and
+the stress within 0.3 mV of 1500-cycle steps at tt).
+
+**The function bench's bias had not settled.** With the tone at 300 ns vbp was still moving, since
+it settles through the PMOS input cap and its 20 kohm bias resistor (about 115 ns). The tone now
+starts at 800 ns.
+
+**The power-down current was still falling at the end of the run.** Read 400 ns after the edge it
+moved by 0.17 uA over the last 41 ns. The drive now stays on for 1 us after the edge, and the edge
+moved to 400 ns, two time constants of g2.

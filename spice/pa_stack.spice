@@ -14,8 +14,9 @@ XR2 g2 g2i vss rppd w=10u l=0.8u b=0
 XR3 g3 g3i vss rppd w=10u l=0.8u b=0
 
 * gate shunts
-* 2.4 pF and 0.38 pF: fundamental Vds within 15% across the three at tt, set by a power sweep
+* 2.4 pF and 0.29 pF: fundamental Vds within 25% across the three at tt, and C3 no larger,
+* because M3 takes the largest share at ss_cold with 1.98 V and peaks at 1.29 V there
 XC2 g2 vss cap_cmim w=40u l=40u
-XC3 g3 vss cap_cmim w=16u l=16u
+XC3 g3 vss cap_cmim w=14u l=14u
 
 .ends pa_stack
