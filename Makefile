@@ -32,7 +32,7 @@ sim:
 step-compare:
 	mkdir -p build
 	signoff sim signoff/appian.toml power --corner tt --samples 0 --at hold_cycles=300,1500 -j 2 --out build/step_compare > build/step_compare.txt
-	{ echo "# Written by make step-compare from the netlists of this commit."; cat build/step_compare.txt; } > doc/step_compare.txt
+	{ echo "# Written by make step-compare from the netlists of its commit."; cat build/step_compare.txt; } > doc/step_compare.txt
 	cat doc/step_compare.txt
 
 clean:

@@ -59,9 +59,9 @@ Cc of 3.5 pF, larger input blocks and Rf of 2.9 kohm brought it to 15.7 dB (spar
 now 96 um.
 
 **Inverter PMOS over budget in power-down under drive.** With the input clamp on the feedback node,
-the PMOS's own input cap still carried the drive to its gate, and its |Vgd| reached 1.4 to 1.6 V.
+the PMOS's own input cap still carried the drive to its gate, and its \|Vgd\| reached 1.4 to 1.6 V.
 The clamp now shorts rfin, and a 300 kohm pull-up from vdrv lifts out to about 0.16 V, which keeps
-the PMOS's |Vgd| near 1.14 V.
+the PMOS's \|Vgd\| near 1.14 V.
 
 **Loop gain with the wrong sign.** The first loop script took both injection currents into the
 node, so a passive network gave a non-zero loop gain. Both currents are now taken along the wire,
@@ -79,14 +79,14 @@ same run then read 1.235 V (inverter PMOS) with P1dB at 12.5 dBm.
 Testbenches
 -----------
 
-**S-parameters were not saved.** A `save none` line removed the S vectors from the sp analysis. The
+**S-parameters were not saved.** A ``save none`` line removed the S vectors from the sp analysis. The
 line is gone.
 
-**The stress level could not come back into the deck.** ngspice's `source` of a command file
+**The stress level could not come back into the deck.** ngspice's ``source`` of a command file
 replaced the circuit, so the sweep script now hands the drive back as an ASCII rawfile that the
-deck reads with `load`.
+deck reads with ``load``.
 
-**A stress vector overwrote the load node.** stress.inc named a vector `out`, the same as the load
+**A stress vector overwrote the load node.** stress.inc named a vector ``out``, the same as the load
 node. The driver's vectors are now drv_*.
 
 **A power run took 7 minutes.** The first sweep had 18 steps of 450 cycles. It now has 11 steps of
@@ -100,3 +100,77 @@ starts at 800 ns.
 **The power-down current was still falling at the end of the run.** Read 400 ns after the edge it
 moved by 0.17 uA over the last 41 ns. The drive now stays on for 1 us after the edge, and the edge
 moved to 400 ns, two time constants of g2.
+
+Open: P1dB at the slow corners
+------------------------------
+
+**P1dB of 6.0 dBm at ss_hot and 7.7 dBm at ss_cold.** The first whole sign-off run of the 480 um
+stack missed p1db, efficiency and function at both slow corners, and stress at ss_cold with both
+rails at their maximum (M3 at 1.363 V, and 1.388 V in power-down). At ss_hot the stack's Vds
+amplitudes at P1dB were only 0.28, 0.17 and 0.16 V, so the stack was not voltage-limited. The
+inverter already swings from rail to rail on its 1.0 V rail, which through Cc and Cg1 gives g1
+about 0.4 V, and the ideal-drive sweep of the stack alone gives 7.4 dBm at ss_hot for 0.4 V on g1.
+
+Each attempt below was one power run at ss_hot (and the other corners named) on the schematics,
+with ``signoff sim signoff/appian.toml power --samples 0`` on a changed copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_hot P1dB
+     - ss_hot efficiency
+     - Other result
+   * - Baseline, 480 um, C3 0.38 pF
+     - 6.0 dBm
+     - 18.0%
+     - ss_cold 7.7 dBm; stress at ss_cold, 1.98 V: 1.363 V
+   * - Inverter 1.5 times wider
+     - 5.9 dBm
+     - 17.6%
+     - g1's swing is set by the rail, not the current
+   * - Quiescent current 1.33 times
+     - 5.1 dBm
+     - 16.1%
+     - higher small-signal gain, so compression is reached earlier
+   * - Quiescent current 2 times
+     - 3.3 dBm
+     - 13.2%
+     - as above
+   * - 50 ohm load line
+     - 6.4 dBm
+     - 20.5%
+     - stress at ss_hot, 1.98 V: 1.326 V
+   * - 50 ohm and 1.33 times the current
+     - 5.5 dBm
+     - 18.3%
+     - stress at ss_hot, 1.98 V: 1.321 V
+   * - Cc of 7 pF
+     - 6.4 dBm
+     - 18.8%
+     - ss_cold 7.8 dBm
+   * - 720 um stack, C3 0.43 pF, Cc 5 pF
+     - 8.2 dBm
+     - 23.0%
+     - ss_cold 9.4 dBm; stress 1.327 V (ss_cold) and 1.325 V (ff_cold), 1.98 V
+   * - 720 um stack, C3 0.34 pF
+     -  
+     -  
+     - ss_cold 9.0 dBm; stress 1.359 V at ff_cold (M2)
+   * - 720 um stack, C3 0.38 pF
+     -  
+     -  
+     - ss_cold 9.2 dBm; stress 1.342 V at ff_cold (M2)
+   * - 960 um stack, C3 0.6 pF, Cc 6.5 pF
+     - 9.15 dBm
+     - 24.96%
+     - ss_cold 10.1 dBm; stress 1.357 V at ss_cold, 1.98 V
+
+
+A wider stack gives g1's limited swing more current and reaches 9 dBm at the slow corners, but at
+1.98 V the same stack saturates harder, and whichever of M2 and M3 takes the larger share passes
+1.32 V. We kept the 480 um stack, which holds every device under the limit, and cut C3 to 0.29 pF,
+which brought M3 at ss_cold and 1.98 V to 1.293 V (1.315 V in power-down). In the whole sign-off
+run of that design P1dB is 5.8 dBm at ss_hot and 7.4 dBm at ss_cold, and the slow-corner rows stay
+open in signoff/pending. The way forward is more swing on g1 at 1.08 V without more at 1.32 V, for
+example a drive that falls with the rail, or a stack whose swing split follows the supply.

@@ -51,7 +51,7 @@ row is run at each corner it names; figures for each row are in the README.
      - power at ff_cold and ff_hot, 1.98 V (stress and efficiency).
    * - R6, R12
      - critical
-     - At vddl = 1.32 V the header's |Vgs| is the whole rail, and in power-down with the drive on
+     - At vddl = 1.32 V the header's \|Vgs\| is the whole rail, and in power-down with the drive on
        the inverter can pull the header's drain below vss.
      - The header's gate comes from an rppd divider to about 0.1 V. In power-down an hv NMOS
        grounds the driver input and a diode-connected NMOS keeps vdrv near vddl.
@@ -85,7 +85,7 @@ row is run at each corner it names; figures for each row are in the README.
      - powerdown at every corner, both rails at their maximum.
    * - R11
      - critical
-     - An M1 sized for ss_hot carries 36 to 45 mA at ff, saturates the stack and takes M1's |Vgd|
+     - An M1 sized for ss_hot carries 36 to 45 mA at ff, saturates the stack and takes M1's \|Vgd\|
        to about 1.31 V.
      - The stress budget is taken from the saturated swing. The driver's rail sits about 0.12 V
        under vddl at ff, so the drive into g1 is bounded.
@@ -93,7 +93,9 @@ row is run at each corner it names; figures for each row are in the README.
    * - R13
      - major
      - The ladder gives g2 a time constant near 55 ns, so 100-cycle steps do not settle.
-     - Steps of 250 cycles, justified by a recorded comparison against longer steps.
+     - Steps of 300 cycles, backed by a recorded comparison against 1500-cycle steps (P1dB within
+       0.04 dB, stress within 0.3 mV at tt). It was made before C3 was cut to 0.29 pF and is listed
+       to be repeated.
      - make step-compare; the record is in the README.
    * - R14
      - major
