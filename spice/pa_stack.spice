@@ -14,8 +14,8 @@ XR2 g2 g2i vss rppd w=10u l=0.8u b=0
 XR3 g3 g3i vss rppd w=10u l=0.8u b=0
 
 * gate shunts
-* 2.4 pF and 0.29 pF: fundamental Vds within 25% across the three at tt, and C3 no larger,
-* because M3 takes the largest share at ss_cold with 1.98 V and peaks at 1.29 V there
+* 2.4 pF and 0.29 pF. C3 is no larger because M3 takes the largest share at ss_cold with 1.98 V
+* and peaks at 1.29 V there; at tt the fundamental Vds at P1dB are 0.38, 0.34 and 0.26 V.
 XC2 g2 vss cap_cmim w=40u l=40u
 XC3 g3 vss cap_cmim w=14u l=14u
 

@@ -4,7 +4,7 @@ Appian-Stack is a 2.44 GHz class-AB power amplifier for the radio of a wearable 
 IHP SG13G2. It is built to deliver 9 dBm at 1 dB compression into 50 ohm from the chip's 1.8 V
 rail, although every transistor that carries RF is a 1.2 V sg13_lv device. This first cut meets
 that at the typical and fast corners; the slow corners still fall short (see Results). Three identical 480 um NMOS
-are stacked in DC and RF series, so each holds about a third of the drain swing. A
+are stacked in DC and RF series, so each holds roughly a third of the drain swing. A
 resistive-feedback inverter drives the bottom gate, a current mirror sets its class-AB bias from a
 50 uA bench current, and one pin powers the amplifier down while the gate ladder keeps the off
 stack's voltage divided.
