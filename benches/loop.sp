@@ -7,22 +7,13 @@
 vdd vdd 0 {vdd}
 vl vddl 0 {vddl}
 
-* bench current, drawn out of iref by a mirror
-ibench 0 sinkgate dc 50u
-XSD sinkgate sinkgate 0 0 sg13_lv_nmos w=20u l=1u ng=4
-XSO iref sinkgate 0 0 sg13_lv_nmos w=20u l=1u ng=4
+.include fixture.inc
 
-* enabled
-vpd pdsource 0 dc 0
-rpd pdsource pd 1k
-
-* 50 ohm source and load, no drive
+* enabled, 50 ohm source and load, no drive
+vpd pd_drive 0 dc 0
 vrf source 0 dc 0
-rrf source rfport 50
-xmatchin rfport rfin_pin 0 pa_match_in
-xdut rfin_pin drain vdd vddl iref pd 0 appian_pa
-xmatchout drain vdd load 0 pa_match_out
-rload load 0 50
+rrf source rfin 50
+rload out 0 50
 
 * injections at both ends of XRG, one at a time
 iinjf 0 xdut.xdriver.feedback dc 0 ac 0
