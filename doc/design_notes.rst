@@ -91,7 +91,7 @@ node. The driver's vectors are now drv_*.
 
 **A power run took 7 minutes.** The first sweep had 18 steps of 450 cycles. It now has 11 steps of
 300 cycles, backed by the recorded comparison in doc/step_compare.txt (P1dB within 0.04 dB and
-the stress within 0.3 mV of 1500-cycle steps at tt).
+the stress within 0.3 mV of 1500-cycle steps at tt, made with C3 at 0.38 pF).
 
 **The function bench's bias had not settled.** With the tone at 300 ns vbp was still moving, since
 it settles through the PMOS input cap and its 20 kohm bias resistor (about 115 ns). The tone now
@@ -111,8 +111,11 @@ amplitudes at P1dB were only 0.28, 0.17 and 0.16 V, so the stack was not voltage
 inverter already swings from rail to rail on its 1.0 V rail, which through Cc and Cg1 gives g1
 about 0.4 V, and the ideal-drive sweep of the stack alone gives 7.4 dBm at ss_hot for 0.4 V on g1.
 
-Each attempt below was one power run at ss_hot (and the other corners named) on the schematics,
-with ``signoff sim signoff/appian.toml power --samples 0`` on a changed copy of the project.
+The baseline is that first sign-off run. Each other attempt was a power run on the schematics,
+with ``signoff sim signoff/appian.toml power --samples 0`` on a changed copy of the project, at the
+corners whose figures it gives. The wider inverter also had a 16 ohm rail resistor and C3 at
+0.29 pF, and the 7 pF Cc had C3 at 0.29 pF and Rb at 1.2 kohm. The 720 um stacks had Rb at
+1.5 kohm, the 960 um stack 1.2 kohm, and the two later 720 um rows kept Cc at 5 pF.
 
 .. list-table::
    :header-rows: 1

@@ -46,8 +46,8 @@ row is run at each corner it names; figures for each row are in the README.
      - minor
      - The reference sits at Vds = Vgs while M1's Vds follows the ladder, so DIBL moves the
        quiescent current.
-     - The reference takes 3/4 of the bench current, which keeps M1 inside 3 to 6 mA over the
-       corners.
+     - The reference takes 3/4 of the bench current, which kept M1 between 3.3 and 5.6 mA over
+       the corners in scratch operating points of pa_bias with the testbench's sink.
      - power at ff_cold and ff_hot, 1.98 V (stress and efficiency).
    * - R6, R12
      - critical
@@ -96,7 +96,7 @@ row is run at each corner it names; figures for each row are in the README.
      - Steps of 300 cycles, backed by a recorded comparison against 1500-cycle steps (P1dB within
        0.04 dB, stress within 0.3 mV at tt). It was made before C3 was cut to 0.29 pF and is listed
        to be repeated.
-     - make step-compare; the record is in the README.
+     - make step-compare; the record is doc/step_compare.txt.
    * - R14
      - major
      - 9.5 dBm at the load and 25% efficiency at 1.62 V allow at most 20 mA of stack current.

@@ -95,7 +95,8 @@ While designing, `make sim BENCH=power CORNER=tt` runs one testbench at one corn
 
 The whole of .ci/run took 30 minutes 2 seconds of wall time on this machine's 8 cores
 (the run above, 3.5 hours of CPU time), against an aim of 30 minutes; the sign-off's spec check
-alone took 1795 s. Most of it is the 48 power runs, which each take about 3.5 minutes on one core.
+alone took 1795 s. Most of it is the 50 power runs (five corners, the same five with both
+rails at their maximum, and 40 mismatch samples).
 
 ## Files
 
