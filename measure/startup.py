@@ -38,6 +38,7 @@ def settle_figures(table):
     if figures["settle_ns"] * 1e-9 > table["time"][-1] - FINAL_SPAN_S - start:
         raise MeasureError("the bias settles inside the final window, so the run is too short to judge it")
     figures["on_stack_ma"] = 1e3 * window_mean(table["time"], table["istack"])
+    figures["sink_ua"] = 1e6 * window_mean(table["time"], table["isink"])
     return figures
 
 
@@ -52,7 +53,7 @@ def off_figures(table):
 
 def measure(folder=None):
     folder = Path(folder) if folder else waves.run_folder()
-    enabled = waves.read_table(folder / "startup_on.txt", ("time", "vdd", "istack", *BIAS_NODES))
+    enabled = waves.read_table(folder / "startup_on.txt", ("time", "vdd", "istack", *BIAS_NODES, "isink"))
     disabled = waves.read_table(folder / "startup_off.txt", ("time", "vdd", "istack", "idd", "iddl", "g1"))
     return settle_figures(enabled) | off_figures(disabled)
 

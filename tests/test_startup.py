@@ -9,7 +9,7 @@ def enabled(taus=(300e-9, 200e-9, 100e-9), end=4e-6):
     time = np.linspace(0, end, 8001)
     rise = np.minimum(time / 1e-6, 1.0)
     nodes = {name: final * (1 - np.exp(-time / tau)) for name, final, tau in zip(startup.BIAS_NODES, (0.55, 0.62, 0.48), taus)}
-    return {"time": time, "vdd": 1.8 * rise, "istack": 4e-3 * rise, **nodes}
+    return {"time": time, "vdd": 1.8 * rise, "istack": 4e-3 * rise, **nodes, "isink": 50e-6 * rise}
 
 
 def disabled():
@@ -23,6 +23,7 @@ def test_settling_takes_the_slowest_node(taus):
     figures = startup.settle_figures(enabled(taus))
     assert figures["settle_ns"] == pytest.approx(300 * np.log(50), rel=2e-3)
     assert figures["on_stack_ma"] == pytest.approx(4.0)
+    assert figures["sink_ua"] == pytest.approx(50.0)
 
 
 def test_run_too_short_to_judge():
