@@ -1,4 +1,4 @@
-* loop: driver loop gain by current injection around the gate resistor XRG
+* loop: driver and rail regulator loop gains by current injection around a known resistor
 .include spice/appian_pa.spice
 .include spice/pa_match_in.spice
 .include spice/pa_match_out.spice
@@ -15,9 +15,11 @@ vrf source 0 dc 0
 rrf source rfin 50
 rload out 0 50
 
-* injections at both ends of XRG, one at a time
+* injections at both ends of the driver's XRG, then of its header gate resistor XRG2
 iinjf 0 xdut.xdriver.feedback dc 0 ac 0
 iinjg 0 xdut.xdriver.in dc 0 ac 0
+iinjrf 0 xdut.hg dc 0 ac 0
+iinjrg 0 xdut.xdriver.hgate dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -42,6 +44,26 @@ ac dec 50 10meg 20g
 let feedback = v(xdut.xdriver.feedback)
 let gate = v(xdut.xdriver.in)
 wrdata loop_a.txt feedback gate
+
+* rail regulator, from 10 kHz
+alter @iinjf[acmag] = 0
+alter @iinjrg[acmag] = 1
+ac lin 1 1 1
+let feedback = v(xdut.hg)
+let gate = v(xdut.xdriver.hgate)
+wrdata rail_dc.txt feedback gate
+
+ac dec 50 10k 20g
+let feedback = v(xdut.hg)
+let gate = v(xdut.xdriver.hgate)
+wrdata rail_b.txt feedback gate
+
+alter @iinjrg[acmag] = 0
+alter @iinjrf[acmag] = 1
+ac dec 50 10k 20g
+let feedback = v(xdut.hg)
+let gate = v(xdut.xdriver.hgate)
+wrdata rail_a.txt feedback gate
 .endc
 
 .end

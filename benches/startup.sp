@@ -18,7 +18,7 @@ bpd pd_drive 0 V = v(pd_high)*v(vddl)
 shell rm -f startup_on.txt startup_off.txt
 set wr_singlescale
 set wr_vecnames
-save vdd vddl i(vdd) i(vl) i(vchoke) i(vsink) xdut.xdriver.in xdut.vbp xdut.g1
+save vdd vddl i(vdd) i(vl) i(vchoke) i(vsink) xdut.xdriver.in xdut.vbp xdut.vdrv xdut.g1
 
 * pd low
 tran 1n 4u 0 1n
@@ -30,9 +30,10 @@ let vdd = interpolate({$run_plot}.vdd)
 let istack = interpolate({$run_plot}.vchoke#branch)
 let in = interpolate({$run_plot}.xdut.xdriver.in)
 let vbp = interpolate({$run_plot}.xdut.vbp)
+let vdrv = interpolate({$run_plot}.xdut.vdrv)
 let g1 = interpolate({$run_plot}.xdut.g1)
 let isink = interpolate({$run_plot}.vsink#branch)
-wrdata startup_on.txt vdd istack in vbp g1 isink
+wrdata startup_on.txt vdd istack in vbp vdrv g1 isink
 
 * pd high
 alter vpdhigh dc = 1

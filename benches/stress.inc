@@ -12,9 +12,8 @@ let rail = v(vddl)
 let drv_in = v(xdut.xdriver.in)
 let drv_inp = v(xdut.xdriver.inp)
 let drv_out = v(xdut.xdriver.out)
-let drv_vdrv = v(xdut.xdriver.vdrv)
-let drv_hg = v(xdut.xdriver.hg)
-let drv_hdr = v(xdut.xdriver.hdr)
+let drv_vdrv = v(xdut.vdrv)
+let drv_hg = v(xdut.xdriver.hgate)
 
 setplot new
 let index = 0
@@ -31,7 +30,7 @@ let m3_gs = vecmax(abs({$stress_plot}.g3 - {$stress_plot}.d2))
 let m3_gd = vecmax(abs({$stress_plot}.g3 - {$stress_plot}.dr))
 let m3_ds = vecmax(abs({$stress_plot}.dr - {$stress_plot}.d2))
 
-* driver: XMN out in 0, XMP out inp vdrv, XMH hdr hg vddl, XMK vddl vddl vdrv
+* driver: XMN out in 0, XMP out inp vdrv, XMH vdrv hgate vddl, XMK vddl vddl vdrv
 let invn_gs = vecmax(abs({$stress_plot}.drv_in))
 let invn_gd = vecmax(abs({$stress_plot}.drv_in - {$stress_plot}.drv_out))
 let invn_ds = vecmax(abs({$stress_plot}.drv_out))
@@ -39,8 +38,8 @@ let invp_gs = vecmax(abs({$stress_plot}.drv_inp - {$stress_plot}.drv_vdrv))
 let invp_gd = vecmax(abs({$stress_plot}.drv_inp - {$stress_plot}.drv_out))
 let invp_ds = vecmax(abs({$stress_plot}.drv_out - {$stress_plot}.drv_vdrv))
 let header_gs = vecmax(abs({$stress_plot}.drv_hg - {$stress_plot}.rail))
-let header_gd = vecmax(abs({$stress_plot}.drv_hg - {$stress_plot}.drv_hdr))
-let header_ds = vecmax(abs({$stress_plot}.drv_hdr - {$stress_plot}.rail))
+let header_gd = vecmax(abs({$stress_plot}.drv_hg - {$stress_plot}.drv_vdrv))
+let header_ds = vecmax(abs({$stress_plot}.drv_vdrv - {$stress_plot}.rail))
 let keeper_gs = vecmax(abs({$stress_plot}.rail - {$stress_plot}.drv_vdrv))
 let keeper_gd = vecmax(abs({$stress_plot}.rail - {$stress_plot}.rail))
 let keeper_ds = vecmax(abs({$stress_plot}.rail - {$stress_plot}.drv_vdrv))

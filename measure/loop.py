@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Driver loop gain from two AC current injections around the driver's gate resistor XRG.
+"""Loop gains of the driver and of its rail regulator, each from two AC current injections.
 
-The loop deck injects 1 A into the feedback node (a), then into XMN's gate (b), and once
-into b at 1 Hz, where the gate takes no current, so the drop across XRG gives its resistance.
-From the two sets of node voltages we rebuild the network with the wire cut between XRG and
-the gate, and take T there by Middlebrook's voltage and current injection ratios.
+For each loop the deck injects 1 A on the driving side of a known series resistor (a), then on
+the gate side (b), and once into b at 1 Hz, where the gate takes no current, so the drop gives
+the resistance. From the two sets of node voltages we rebuild the network with the wire cut
+between the resistor and the gate, and take T there by Middlebrook's voltage and current
+injection ratios. The driver loop is cut at XMN's gate resistor, the rail loop at the resistor
+between the error amplifier and the header gate.
 """
 
 import math
@@ -19,6 +21,9 @@ from waves import MeasureError
 VECTORS = ("feedback", "gate")
 LOW_HZ = 10e6
 HIGH_HZ = 20e9
+
+# file prefix and lowest frequency of each loop; the rail loop crosses over far below RF
+LOOPS = {"driver": ("loop", LOW_HZ), "rail": ("rail", 10e3)}
 
 
 def read_complex(path, names=VECTORS):
@@ -101,22 +106,34 @@ def modulus_margin(freq, gain, low=LOW_HZ, high=HIGH_HZ):
     return float(distance[worst]), float(freq[inside][worst])
 
 
-def measure(folder=None):
-    folder = Path(folder) if folder else waves.run_folder()
-    resistance = gate_resistance(folder / "loop_dc.txt")
-    freq, into_feedback = read_complex(folder / "loop_a.txt")
-    freq_gate, into_gate = read_complex(folder / "loop_b.txt")
+def cut_loop(folder, prefix, low):
+    """Least |1 + T|, its frequency and the series resistance of one loop's three files."""
+    resistance = gate_resistance(folder / f"{prefix}_dc.txt")
+    freq, into_feedback = read_complex(folder / f"{prefix}_a.txt")
+    freq_gate, into_gate = read_complex(folder / f"{prefix}_b.txt")
     if freq.shape != freq_gate.shape or not np.allclose(freq, freq_gate, rtol=1e-9, atol=0):
-        raise MeasureError("the two injections were swept over different frequencies")
+        raise MeasureError(f"the two {prefix} injections were swept over different frequencies")
     try:
         gain = loop_gain((into_feedback["feedback"], into_feedback["gate"]),
                          (into_gate["feedback"], into_gate["gate"]), resistance)
     except np.linalg.LinAlgError:
-        raise MeasureError("the node voltages give a singular network") from None
-    margin, at = modulus_margin(freq, gain)
+        raise MeasureError(f"the {prefix} node voltages give a singular network") from None
+    margin, at = modulus_margin(freq, gain, low=low)
     if not math.isfinite(margin):
         raise MeasureError("no margin")
-    return {"margin": margin, "margin_ghz": at / 1e9, "gate_resistor_ohm": resistance}
+    return margin, at, resistance
+
+
+def measure(folder=None):
+    folder = Path(folder) if folder else waves.run_folder()
+    figures = {}
+    for name, (prefix, low) in LOOPS.items():
+        margin, at, resistance = cut_loop(folder, prefix, low)
+        figures[f"{name}_margin"] = margin
+        figures[f"{name}_margin_mhz"] = at / 1e6
+        figures[f"{name}_resistor_ohm"] = resistance
+    figures["margin"] = min(figures[f"{name}_margin"] for name in LOOPS)
+    return figures
 
 
 if __name__ == "__main__":

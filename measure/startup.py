@@ -9,7 +9,7 @@ import numpy as np
 import waves
 from waves import MeasureError
 
-BIAS_NODES = ("in", "vbp", "g1")
+BIAS_NODES = ("in", "vbp", "vdrv", "g1")
 FINAL_SPAN_S = 100e-9
 
 

@@ -1,6 +1,6 @@
 * pa_bias: class-AB bias for M1, vbp for the driver, power-down switches
 
-.subckt pa_bias vddl iref pd g1 vbp vss
+.subckt pa_bias vddl iref pd g1 vbp vdrv hg vss
 
 * junction areas and perimeters are left unset, so the kit's MOS models compute them
 
@@ -30,19 +30,18 @@ XREF ref ref vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 XCR ref vss cap_cmim w=26u l=26u
 
 * feed to g1
-* 2.0 kohm typ, 2.19 kohm at wcs and 85 C: Rb (Cc + Cg1) stays under 8.2 ns
-* with Cc at 3 pF and Cg1 at 0.71 to 0.82 pF
-XRB ref g1 vss rppd w=2u l=15u b=0
+* 1.5 kohm typ, 1.6 kohm at wcs and 85 C: Rb (Cc + Cg1) stays under 10 ns
+* with Cc at 5 pF and Cg1 near 1.2 pF
+XRB ref g1 vss rppd w=2u l=11u b=0
 
 * g1 clamp
 * 2 um: holds g1 at vss, and M1 fades out over more than 10 ns
 XCL g1 pd_rc vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * vbp diode
+* It sits on the driver rail itself, so XMP's |Vgs| tracks it whatever the regulator does.
 * the driver's PMOS copies this device by width ratio, so its size is fixed by the interface
-XBD vbp vbp vbs vbs sg13_lv_pmos w=2u l=0.13u ng=1
-* 2.3 kohm, 96 times the driver's rail resistor at 1/96 of its current: the same drop
-XRBS vddl vbs vss rppd w=1u l=8.8u b=0
+XBD vbp vbp vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
 * 234 kohm typ, 208 kohm at bcs: takes vbp to vddl in power-down
 XRU vddl vbp vss rppd w=0.5u l=460u b=0
 
@@ -55,9 +54,53 @@ XCAS vbp vddl_sw copy_drain vss sg13_hv_nmos w=40u l=0.45u ng=8
 XVD copy_ref copy_ref vss vss sg13_lv_nmos w=10u l=1u ng=2
 XCPY copy_drain copy_ref vss vss sg13_lv_nmos w=10u l=1u ng=2
 
+* PTAT current, about 20 uA at 27 C
+* XC1 and XC2 hold XB2's drain at XB1's, so the current does not follow vddl
+XB1 nb1 nb1 vss vss sg13_lv_nmos w=120u l=3u ng=12
+XB2 nb2 nb1 nr vss sg13_lv_nmos w=480u l=3u ng=48
+XC1 nc1 nc1 nb1 vss sg13_lv_nmos w=20u l=1u ng=2
+XC2 nc2 nc1 nb2 vss sg13_lv_nmos w=20u l=1u ng=2
+XB3 nc2 nc2 vddl_sw vddl_sw sg13_lv_pmos w=10u l=4u ng=1
+XB4 nc1 nc2 vddl_sw vddl_sw sg13_lv_pmos w=10u l=4u ng=1
+* 2.3 kohm: half rppd, a fifth rhigh, the rest rsil
+* rhigh falls at bcs and when hot, rsil rises when hot. The mix gives the fast corners about 6%
+* more rail than the slow ones and a temperature slope that the rail needs (see the string below).
+XR1 nr nr2 vss rppd w=0.5u l=2.25u b=0
+XR2 nr2 nr3 vss rhigh w=3u l=1u b=0
+XR3 nr3 vss vss rsil w=0.5u l=50u b=0
+
+* start-up
+* With nb1 low, XSU pulls the PMOS diode down until the loop takes over.
+XRSU vddl_sw su vss rhigh w=0.5u l=735u b=0
+XSD su nb1 vss vss sg13_lv_nmos w=10u l=2u ng=1
+XSU nc2 su vss vss sg13_lv_nmos w=1u l=1u ng=1
+
+* driver rail target
+* The string from vdrv carries the PTAT current at balance, so vdrv sits a PTAT drop above a diode
+* at the inverter NMOS's Vgs. The inverter then keeps about 0.25 V of headroom above its own bias
+* when cold and 0.35 V when hot, whatever vddl does, which holds the stack's swing at 1.98 V and
+* still lets the rail drop out at vddl at ss_hot.
+XRS1 vdrv x vss rppd w=0.5u l=46.5u b=0
+XREP x x sx vss sg13_lv_nmos w=8u l=0.13u ng=4
+* XSS opens the string once the switched rail falls, because the keeper still holds vdrv in
+* power-down. Gating it with pd instead would pull hg to vss for a moment and put the whole rail
+* on the header's gate.
+XSS sx vddl_sw vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* comparator
+* The string current, mirrored up, against a copy of the PTAT current: hg rises and the header
+* closes as vdrv passes its target. Below it XNS pulls hg to vss and the header is fully on.
+* XPD and XPO sit on vddl, not on the switched rail, so hg cannot forward-bias their wells in
+* power-down.
+XMX px x sx vss sg13_lv_nmos w=8u l=0.13u ng=4
+XPD px px vddl vddl sg13_lv_pmos w=10u l=2u ng=1
+XPO hg px vddl vddl sg13_lv_pmos w=10u l=2u ng=1
+XNS hg nb1 vss vss sg13_lv_nmos w=120u l=3u ng=12
+
 * estimated wire loads, removed once the block is drawn
 XWG g1 vss cparasitic c=20f
 XWB vbp vss cparasitic c=10f
+XWH hg vss cparasitic c=10f
 XWI iref vss cparasitic c=10f
 
 .ends pa_bias

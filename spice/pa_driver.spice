@@ -1,6 +1,6 @@
 * pa_driver: resistive-feedback inverter driving the bottom gate g1
 
-.subckt pa_driver vddl rfin pd vbp g1 vss
+.subckt pa_driver vddl rfin pd vbp vdrv hg g1 vss
 
 * input blocks, large next to the gates they drive
 XCN rfin feedback cap_cmim w=44u l=44u
@@ -21,17 +21,19 @@ XRG feedback in vss rppd w=10u l=0.5u b=0
 * XMP gate bias, 20 kohm
 XRP vbp inp vss rppd w=0.5u l=38u b=0
 
-* header and its gate divider, hg near 0.08 vddl when enabled
-* 560 um: 15 mV drop at ss_cold, so XMP's |Vgs| stays close to the vbp diode's
-XMH hdr hg vddl vddl sg13_lv_pmos w=560u l=0.13u ng=112
-XRH1 vddl hg vss rppd w=0.5u l=340u b=0
-XRH2 hg pd vss rppd w=0.5u l=31u b=0
+* header, the pass device of the driver rail
+* pa_bias's regulator drives hg and holds vdrv at its target.
+* 220 um: 50 mV drop at ss_hot, where the rail drops out at vddl
+XMH vdrv hgate vddl vddl sg13_lv_pmos w=220u l=0.13u ng=44
+* 1 kohm, the known element at which the loop bench cuts the rail loop
+XRG2 hg hgate vss rppd w=0.5u l=2u b=0
+* hg divider, 300 kohm to pd and 3 Mohm to vss
+* The header is on until the bias is up and off within about 0.2 us of power-down, where hg sits
+* at 0.9 vddl, so XNS in pa_bias never holds the whole rail.
+XRH hg pd vss rppd w=0.5u l=580u b=0
+XRL hg vss vss rhigh w=0.5u l=1100u b=0
 
-* driver rail
-* 24 ohm drops about 0.12 V at ff_hot's 5.5 mA, so a rail-to-rail swing on out stays near 1.2 V
-* at vddl = 1.32 V. pa_bias's vbp diode sits behind 96 times this, so XMP's |Vgs| still tracks it.
-XRS hdr vdrv vss rppd w=20u l=1.6u b=0
-* 20 pF holds vdrv through the RF cycle, 3.3 ohm at 2.44 GHz against XRS
+* 20 pF holds vdrv through the RF cycle
 XCD1 vdrv vss cap_cmim w=82u l=82u
 XCD2 vdrv vss cap_cmim w=82u l=82u
 
@@ -42,8 +44,8 @@ XMC rfin pd vss vss sg13_hv_nmos w=320u l=0.45u ng=32
 XRU vdrv out vss rppd w=0.5u l=577u b=0
 XMK vddl vddl vdrv vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* coupling to g1, 3.5 pF: Rb (Cc + Cg1) stays under 10 ns with Rb at 2.2 kohm and Cg1 at 0.8 pF
-XCC out g1 cap_cmim w=48u l=48u
+* coupling to g1, 5 pF: Rb (Cc + Cg1) stays under 10 ns with Rb at 1.6 kohm and Cg1 at 1.2 pF
+XCC out g1 cap_cmim w=58u l=58u
 
 * estimated wire loads, to remove once the block is drawn
 XW1 rfin vss cparasitic c=10f

@@ -9,10 +9,15 @@ from waves import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 FREQ = np.logspace(7, np.log10(20e9), 121)
+RAIL_FREQ = np.logspace(4, np.log10(20e9), 241)
 XRG = 20.0
+RAIL_RESISTOR = 1000.0
 
 # a = feedback node, b = XMN's gate, o = the inverter's output
 PARTS = dict(gm=0.05, go=1 / 300, co=0.8e-12, rf=2000.0, ca=1e-12, cg=0.0, cgd=0.0)
+
+# the same topology scaled to a slow loop with more margin, for the rail regulator's files
+RAIL_PARTS = dict(gm=3e-5, go=1e-5, co=20e-12, rf=2e5, ca=5e-12, cg=0.0, cgd=0.0)
 
 
 def admittances(s, gm, go, co, rf, ca, cg, cgd):
@@ -35,10 +40,10 @@ def admittances(s, gm, go, co, rf, ca, cg, cgd):
     return y
 
 
-def injections(parts, resistance=XRG):
+def injections(parts, resistance=XRG, freq=FREQ):
     """(feedback, gate) voltages for 1 A into a and into b, with XRG in place."""
     into_a, into_b = [], []
-    for f in FREQ:
+    for f in freq:
         y = admittances(2j * np.pi * f, **parts)
         y[np.ix_([0, 1], [0, 1])] += np.array([[1, -1], [-1, 1]]) / resistance
         into_a.append(np.linalg.solve(y, [1, 0, 0])[:2])
@@ -79,17 +84,22 @@ def write(path, freq, **vectors):
             stream.write(" ".join(f"{value: .16e}" for value in values) + "\n")
 
 
-def write_run(folder, parts, resistance=XRG, freq=FREQ):
-    into_a, into_b = injections(parts, resistance)
-    write(folder / "loop_a.txt", freq, feedback=into_a[0], gate=into_a[1])
-    write(folder / "loop_b.txt", freq, feedback=into_b[0], gate=into_b[1])
-    # at 1 Hz the gate takes nothing, so the drop across XRG is R for 1 A
-    write(folder / "loop_dc.txt", [1.0], feedback=np.array([300.0 + 0j]), gate=np.array([300.0 + resistance + 0j]))
+def write_loop(folder, prefix, parts, resistance, freq):
+    into_a, into_b = injections(parts, resistance, freq)
+    write(folder / f"{prefix}_a.txt", freq, feedback=into_a[0], gate=into_a[1])
+    write(folder / f"{prefix}_b.txt", freq, feedback=into_b[0], gate=into_b[1])
+    # at 1 Hz the gate takes nothing, so the drop across the resistor is R for 1 A
+    write(folder / f"{prefix}_dc.txt", [1.0], feedback=np.array([300.0 + 0j]), gate=np.array([300.0 + resistance + 0j]))
 
 
-def known_gain(gm, go, co, rf, ca, **unused):
+def write_run(folder, parts, resistance=XRG, freq=FREQ, rail_parts=RAIL_PARTS):
+    write_loop(folder, "loop", parts, resistance, freq)
+    write_loop(folder, "rail", rail_parts, RAIL_RESISTOR, RAIL_FREQ)
+
+
+def known_gain(gm, go, co, rf, ca, freq=FREQ, **unused):
     """T when the gate takes no current: gm over the output admittance as the feedback node loads it."""
-    s = 2j * np.pi * FREQ
+    s = 2j * np.pi * freq
     return gm / ((go + s * co) * (1 + s * ca * rf) + s * ca)
 
 
@@ -97,9 +107,27 @@ def test_known_loop(tmp_path):
     write_run(tmp_path, PARTS)
     figures = loop.measure(tmp_path)
     expected = np.abs(1 + known_gain(**PARTS))
-    assert figures["margin"] == pytest.approx(expected.min(), rel=1e-6)
-    assert figures["margin_ghz"] == pytest.approx(FREQ[expected.argmin()] / 1e9, rel=1e-9)
-    assert figures["gate_resistor_ohm"] == pytest.approx(XRG)
+    assert figures["driver_margin"] == pytest.approx(expected.min(), rel=1e-6)
+    assert figures["driver_margin_mhz"] == pytest.approx(FREQ[expected.argmin()] / 1e6, rel=1e-9)
+    assert figures["driver_resistor_ohm"] == pytest.approx(XRG)
+    rail = np.abs(1 + known_gain(**RAIL_PARTS, freq=RAIL_FREQ))
+    assert figures["rail_margin"] == pytest.approx(rail.min(), rel=1e-6)
+    assert figures["rail_resistor_ohm"] == pytest.approx(RAIL_RESISTOR)
+
+
+@pytest.mark.parametrize("driver_gm, rail_gm", [(0.05, 3e-5), (0.005, 1e-3)])
+def test_margin_is_the_least_of_the_loops(tmp_path, driver_gm, rail_gm):
+    write_run(tmp_path, dict(PARTS, gm=driver_gm), rail_parts=dict(RAIL_PARTS, gm=rail_gm))
+    figures = loop.measure(tmp_path)
+    assert figures["driver_margin"] != pytest.approx(figures["rail_margin"], rel=0.05)
+    assert figures["margin"] == min(figures["driver_margin"], figures["rail_margin"])
+
+
+def test_missing_rail_file_fails(tmp_path):
+    write_run(tmp_path, PARTS)
+    (tmp_path / "rail_a.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        loop.measure(tmp_path)
 
 
 def test_factor_and_sign_are_caught(tmp_path):
@@ -120,7 +148,7 @@ def test_gate_that_takes_current(tmp_path):
 
 def test_passive_network_has_no_loop_gain(tmp_path):
     parts = dict(PARTS, gm=0.0, cg=150e-15, cgd=40e-15)
-    write_run(tmp_path, parts)
+    write_run(tmp_path, parts, rail_parts=dict(RAIL_PARTS, gm=0.0))
     into_a, into_b = injections(parts)
     assert np.abs(loop.loop_gain(into_a, into_b, XRG)).max() < 1e-9
     assert loop.measure(tmp_path)["margin"] == pytest.approx(1.0, abs=1e-9)

@@ -5,10 +5,10 @@ import startup
 from waves import MeasureError
 
 
-def enabled(taus=(300e-9, 200e-9, 100e-9), end=4e-6):
+def enabled(taus=(300e-9, 200e-9, 150e-9, 100e-9), end=4e-6):
     time = np.linspace(0, end, 8001)
     rise = np.minimum(time / 1e-6, 1.0)
-    nodes = {name: final * (1 - np.exp(-time / tau)) for name, final, tau in zip(startup.BIAS_NODES, (0.55, 0.62, 0.48), taus)}
+    nodes = {name: final * (1 - np.exp(-time / tau)) for name, final, tau in zip(startup.BIAS_NODES, (0.55, 0.62, 1.0, 0.48), taus)}
     return {"time": time, "vdd": 1.8 * rise, "istack": 4e-3 * rise, **nodes, "isink": 50e-6 * rise}
 
 
@@ -18,7 +18,7 @@ def disabled():
             "idd": np.full(time.size, 9e-6), "iddl": np.full(time.size, 1e-6), "g1": np.full(time.size, 1e-3)}
 
 
-@pytest.mark.parametrize("taus", [(300e-9, 200e-9, 100e-9), (100e-9, 200e-9, 300e-9)])
+@pytest.mark.parametrize("taus", [(300e-9, 200e-9, 150e-9, 100e-9), (100e-9, 150e-9, 200e-9, 300e-9)])
 def test_settling_takes_the_slowest_node(taus):
     figures = startup.settle_figures(enabled(taus))
     assert figures["settle_ns"] == pytest.approx(300 * np.log(50), rel=2e-3)
@@ -28,7 +28,7 @@ def test_settling_takes_the_slowest_node(taus):
 
 def test_run_too_short_to_judge():
     with pytest.raises(MeasureError):
-        startup.settle_figures(enabled((900e-9, 200e-9, 100e-9), end=2e-6))
+        startup.settle_figures(enabled((900e-9, 200e-9, 150e-9, 100e-9), end=2e-6))
 
 
 def test_rails_must_start_from_zero():
