@@ -8,7 +8,7 @@ CORNER ?= tt
 
 .PHONY: test pytest signoff pending sim step-compare clean
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -31,9 +31,77 @@ sim:
 # step length against five times as long, at tt and at both rails' maximum; rewrites the record
 step-compare:
 	mkdir -p build
-	signoff sim signoff/appian.toml power --corner tt --samples 0 --at hold_cycles=300,1500 -j 2 --out build/step_compare > build/step_compare.txt
+	signoff sim signoff/appian.toml power --corner tt --samples 0 --at hold_cycles=300,1500 -j 4 --out build/step_compare > build/step_compare.txt
 	{ echo "# Written by make step-compare from the netlists of its commit."; cat build/step_compare.txt; } > doc/step_compare.txt
 	cat doc/step_compare.txt
+
+# each block's shortest bench at the range crossings in crossings/appian.toml; rewrites the record
+# One signoff sim per corner, so that every row line is the verdict at that crossing alone.
+CROSSING_BENCHES := sparam loop startup function
+CROSSING_INPUTS := spice benches measure signoff crossings layout
+# Other work can change the tree while the runs go on, so its state is compared before and after.
+CROSSING_STATE = { git rev-parse HEAD; git diff HEAD -- $(CROSSING_INPUTS); git ls-files -o --exclude-standard -- $(CROSSING_INPUTS) | xargs -r cat; } | cksum
+CROSSING_CORNERS = $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' crossings/appian.toml)
+
+.PHONY: crossings
+crossings:
+	@test -n "$(CROSSING_CORNERS)" || { echo "crossings/appian.toml names no corner" >&2; exit 1; }
+	@rm -rf build/crossings && mkdir -p build/crossings && : > build/crossings/failed
+	@date +%s > build/crossings/start; git rev-parse --short HEAD > build/crossings/commit; $(CROSSING_STATE) > build/crossings/state; \
+	git status --porcelain -- $(CROSSING_INPUTS) | awk '{print $$NF}' | paste -sd ' ' - | sed 's/ /, /g' > build/crossings/changed
+	@for corner in $(CROSSING_CORNERS); do \
+		echo "== signoff sim crossings/appian.toml $(CROSSING_BENCHES) --corner $$corner"; \
+		signoff sim crossings/appian.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1; \
+		code=$$?; \
+		echo "signoff sim exited with $$code" >> build/crossings/$$corner.txt; \
+		cat build/crossings/$$corner.txt; \
+		[ $$code -eq 0 ] || echo $$corner >> build/crossings/failed; \
+	done
+	@$(CROSSING_STATE) | cmp -s - build/crossings/state || echo changed > build/crossings/drift; \
+	changed=$$(cat build/crossings/changed); \
+	failed=$$(paste -sd ' ' build/crossings/failed | sed 's/ /, /g'); \
+	seconds=$$(( $$(date +%s) - $$(cat build/crossings/start) )); \
+	{ \
+		echo "# Written by make crossings from commit $$(cat build/crossings/commit)$${changed:+, with uncommitted changes to $$changed}."; \
+		echo; \
+		echo "Each block's shortest testbench was run with signoff sim at the range crossings of"; \
+		echo "crossings/appian.toml, one corner at a time and without mismatch. The sparam bench covers"; \
+		echo "pa_stack's gain and stability, loop covers pa_driver's feedback loop, startup covers pa_bias,"; \
+		echo "pa_ladder and the bench current, and function covers the whole amplifier at the stated drive."; \
+		echo "The power and powerdown benches were not run. The last line that signoff prints for each"; \
+		echo "corner names the netlists it simulated."; \
+		echo; \
+		echo "A corner's name gives the transistors (ss, ff), the res, cap and hbt case (bcs, wcs), the"; \
+		echo "rails and the temperature. Low rails are vdd 1.62 V with vddl 1.08 V, high rails are 1.98 V"; \
+		echo "with 1.32 V, hot is 85 C and cold is -40 C."; \
+		echo; \
+		echo "Each row line is signoff's verdict against signoff/appian.limits.toml at that crossing."; \
+		echo "function_typical has the figure and limit of function but binds only at tt. It is judged"; \
+		echo "here too because --corner replaces the corners of every row."; \
+		echo; \
+		echo "Crossings with a failed run or a missed row: $${failed:-none}."; \
+		[ ! -s build/crossings/drift ] || echo "The design changed while the runs went on, so the crossings may not all be of one design."; \
+		echo "The runs took $$seconds s of wall time with signoff sim -j 2."; \
+		for corner in $(CROSSING_CORNERS); do echo; echo "== $$corner"; cat build/crossings/$$corner.txt; done; \
+	} > build/crossings.txt
+	@mv build/crossings.txt doc/crossings.txt
+	@echo "doc/crossings.txt written"
+	@test ! -s build/crossings/drift || { echo "the design changed during the runs; run make crossings again" >&2; exit 1; }
+	@test ! -s build/crossings/failed || { echo "a run failed or a row missed at: $$(paste -sd ' ' build/crossings/failed)" >&2; exit 1; }
+
+# stacked core from the kit's Magic generators, then its picture; the GDS stays in build/
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+layout:
+	mkdir -p build
+	rm -f build/pa_stack.gds build/pa_stack_extracted.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_stack.tcl < /dev/null > build/pa_stack_magic.log 2>&1
+	@test -s build/pa_stack.gds -a -s build/pa_stack_extracted.spice || { echo "layout/pa_stack.tcl stopped early; see build/pa_stack_magic.log" >&2; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py
 
 clean:
 	rm -rf build
