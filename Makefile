@@ -38,13 +38,14 @@ step-compare:
 # each block's shortest bench at the range crossings in crossings/appian.toml; rewrites the record
 # One signoff sim per corner, so that every row line is the verdict at that crossing alone.
 CROSSING_BENCHES := sparam loop startup function
-CROSSING_INPUTS := spice benches measure signoff crossings layout
+# signoff/pending is left out of the inputs because it changes no simulation
+CROSSING_INPUTS := spice benches measure 'signoff/*.toml' crossings layout
 # Other work can change the tree while the runs go on, so its state is compared before and after.
 CROSSING_STATE = { git rev-parse HEAD; git diff HEAD -- $(CROSSING_INPUTS); git ls-files -o --exclude-standard -- $(CROSSING_INPUTS) | xargs -r cat; } | cksum
 CROSSING_CORNERS = $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' crossings/appian.toml)
 
 .PHONY: crossings
-crossings:
+crossings: layout
 	@test -n "$(CROSSING_CORNERS)" || { echo "crossings/appian.toml names no corner" >&2; exit 1; }
 	@rm -rf build/crossings && mkdir -p build/crossings && : > build/crossings/failed
 	@date +%s > build/crossings/start; git rev-parse --short HEAD > build/crossings/commit; $(CROSSING_STATE) > build/crossings/state; \

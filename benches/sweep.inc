@@ -8,7 +8,7 @@
 * from the command line to repeat it.
 .param hold_cycles=300
 .param hold={hold_cycles/f0}
-.param sweep_count=10
+.param sweep_count=11
 .csparam hold_points={40*hold_cycles}
 .csparam sweep_steps={sweep_count}
 .csparam sweep_stop={(sweep_count*hold_cycles + 1)/f0}
@@ -17,18 +17,18 @@
 .func avail(p) {sqrt(0.4*pwr(10, p/10))}
 
 * sweep_count levels, far below compression to past it, 1.5 dB apart from -10 to -1 dBm
-* Only two levels sit far below compression, as the small-signal reference, to save run time.
 vsweep env_sweep 0 pwl(0 0
 + {0*hold+edge} {avail(-30)} {1*hold} {avail(-30)}
-+ {1*hold+edge} {avail(-13)} {2*hold} {avail(-13)}
-+ {2*hold+edge} {avail(-10)} {3*hold} {avail(-10)}
-+ {3*hold+edge} {avail(-8.5)} {4*hold} {avail(-8.5)}
-+ {4*hold+edge} {avail(-7)} {5*hold} {avail(-7)}
-+ {5*hold+edge} {avail(-5.5)} {6*hold} {avail(-5.5)}
-+ {6*hold+edge} {avail(-4)} {7*hold} {avail(-4)}
-+ {7*hold+edge} {avail(-2.5)} {8*hold} {avail(-2.5)}
-+ {8*hold+edge} {avail(-1)} {9*hold} {avail(-1)}
-+ {9*hold+edge} {avail(2)} {10*hold} {avail(2)})
++ {1*hold+edge} {avail(-24)} {2*hold} {avail(-24)}
++ {2*hold+edge} {avail(-13)} {3*hold} {avail(-13)}
++ {3*hold+edge} {avail(-10)} {4*hold} {avail(-10)}
++ {4*hold+edge} {avail(-8.5)} {5*hold} {avail(-8.5)}
++ {5*hold+edge} {avail(-7)} {6*hold} {avail(-7)}
++ {6*hold+edge} {avail(-5.5)} {7*hold} {avail(-5.5)}
++ {7*hold+edge} {avail(-4)} {8*hold} {avail(-4)}
++ {8*hold+edge} {avail(-2.5)} {9*hold} {avail(-2.5)}
++ {9*hold+edge} {avail(-1)} {10*hold} {avail(-1)}
++ {10*hold+edge} {avail(2)} {11*hold} {avail(2)})
 
 * vselect picks the sweep (1) or the stress level times its shape (0)
 vselect select 0 dc 1

@@ -71,10 +71,10 @@ and a passive-network test guards it.
 3 dB past compression clipped out from rail to rail, so the inverter NMOS and PMOS each held the
 whole 1.32 V rail. The power bench read 1.3215 V on the inverter NMOS at tt with both rails at
 their maximum (signoff sim power, schematic). A wider header did not help, because out peaks when
-the inverter draws almost no current. The inverter now runs from its own rail vdrv behind a 24 ohm
-rppd and 20 pF of cap_cmim, which drop about 0.12 V at ff_hot's current. The vbp diode in pa_bias
-sits behind 96 times that resistor at 1/96 of the current, so the PMOS copy keeps its ratio. The
-same run then read 1.235 V (inverter PMOS) with P1dB at 12.5 dBm.
+the inverter draws almost no current. The inverter was then given its own rail vdrv behind a
+24 ohm rppd and 20 pF of cap_cmim, which dropped about 0.12 V at ff_hot's current, and the same run
+read 1.235 V (inverter PMOS) with P1dB at 12.5 dBm. The regulated rail described under the slow
+corners has since replaced the resistor, and the vbp diode now sits on vdrv itself.
 
 Testbenches
 -----------
@@ -97,12 +97,17 @@ the stress within 0.3 mV of 1500-cycle steps at tt, made with C3 at 0.38 pF).
 it settles through the PMOS input cap and its 20 kohm bias resistor (about 115 ns). The tone now
 starts at 800 ns.
 
+**The bench current sink delivered 51 to 62 uA.** Its 1 um mirror sat at Vds = Vgs on one side and
+at the iref pin's 0.33 to 0.8 V on the other. A low-voltage cascode mirror now holds both sides at
+the same Vds, and the startup bench prints 50.00 to 50.81 uA over the corners (sink_ua).
+
 **The power-down current was still falling at the end of the run.** Read 400 ns after the edge it
 moved by 0.17 uA over the last 41 ns. The drive now stays on for 1 us after the edge, and the edge
 moved to 400 ns, two time constants of g2.
 
-Open: P1dB at the slow corners
-------------------------------
+Slow corners: the first cut
+---------------------------
+
 
 **P1dB of 6.0 dBm at ss_hot and 7.7 dBm at ss_cold.** The first whole sign-off run of the 480 um
 stack missed p1db, efficiency and function at both slow corners, and stress at ss_cold with both
@@ -175,5 +180,137 @@ A wider stack gives g1's limited swing more current and reaches 9 dBm at the slo
 1.32 V. We kept the 480 um stack, which holds every device under the limit, and cut C3 to 0.29 pF,
 which brought M3 at ss_cold and 1.98 V to 1.293 V (1.315 V in power-down). In the whole sign-off
 run of that design P1dB is 5.8 dBm at ss_hot and 7.4 dBm at ss_cold, and the slow-corner rows stay
-open in signoff/pending. The way forward is more swing on g1 at 1.08 V without more at 1.32 V, for
-example a drive that falls with the rail, or a stack whose swing split follows the supply.
+open in signoff/pending. The way forward was more swing on g1 at 1.08 V without more at 1.32 V,
+which the next section describes.
+
+Slow corners: a driver rail that stops at a target
+--------------------------------------------------
+
+**M1's knee at ss_hot, and M3 over budget at 1.98 V.** A power run of the first cut with the new
+bench current sink (``signoff sim ... power --schematic --samples 0 --corner ss_hot``, scratch)
+gave 6.05 dBm and 18.0% at ss_hot, with fundamental Vds of 0.29, 0.21 and 0.12 V on M1, M2 and M3.
+M1 reached its knee while M3, idling at its own Vgs of about 0.7 V, had most of its headroom left.
+The same runs at 1.98 V and 1.32 V put M3 at 1.295 V at ss_cold, over the 1.28 V budget. Two things
+had to change together: the split had to favour M3 at 1.62 V, and the drive had to stop growing
+with vddl, because any stack that reaches 9 dBm at ss_hot saturates at 1.98 V.
+
+Each attempt below was a power run on the schematics of a changed copy of the project, with
+``signoff sim signoff/appian.toml power --schematic --samples 0`` at ss_hot and ss_cold with
+their own rails and at the named corners with 1.98 V and 1.32 V. All of them have the 720 um
+stack, Cc of 5 pF and Rb of 1.5 kohm unless the row says otherwise. The rows marked ideal held
+the bias and driver rail at min(vddl, 1.08 V) with an ideal source, as a bound on what a rail that
+stops growing can do; no such source is in the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_hot P1dB, efficiency
+     - Stress at 1.98/1.32 V
+     - Other result
+   * - 1: C2 3.6 pF, C3 0.6 pF, driver on vddl
+     - 8.89 dBm, 25.1%
+     - 1.450 V ss_cold (M3), 1.338 V ff_cold (M3)
+     - the split at ss_hot became 0.31, 0.24 and 0.31 V
+   * - 1 with the rail held at 1.08 V (ideal)
+     - 8.89 dBm, 25.1%
+     - 1.351 V ss_cold (M3), 1.228 V ff_cold
+     - a rail that stops growing is needed but not enough at ss_cold
+   * - C2 5 pF, C3 0.5 pF, rail at 1.08 V (ideal)
+     - 8.76 dBm, 24.7%
+     - 1.290 V ss_cold (M3), 1.291 V ff_cold (M2)
+     -
+   * - C2 5 pF, C3 0.6 pF, rail at 1.08 V (ideal)
+     - 9.05 dBm, 25.7%
+     - 1.356 V ss_cold (M3)
+     -
+   * - 2: two thirds of the quiescent current, C2 4.4 pF, C3 0.43 pF, rail at 1.08 V (ideal)
+     - 9.02 dBm, 25.4%
+     - stack 1.262 V, inverter PMOS 1.334 V at ss_cold
+     - less gain means more input drive at 3 dB past compression, which reaches the inverter
+       PMOS's gate through its input block
+   * - 480 um, two thirds of the current, C2 4 pF, C3 0.6 pF, driver on vddl
+     - 7.18 dBm
+     - inverter PMOS 1.396 V at ss_cold
+     -
+   * - 3: the header as the pass device of a regulated rail, error amplifier against
+       25 uA into rppd and rsil, C2 5 pF, C3 0.5 pF
+     - 9.42 dBm, 27.0%
+     - 1.301 V ss_cold (M3), 1.285 V ff_hot (M2), 1.217 V ff_cold
+     - ss_cold 9.75 dBm; the amplifier's output ran into its ceiling at ff, so the rail sat
+       about 0.1 V over its target there
+   * - 3 with more amplifier gain and a 220 um header
+     - 9.33 dBm, 26.7%
+     - 1.260 V ss_cold, 1.241 V ff_hot, 1.093 V ff_cold
+     - ss_cold 8.87 dBm and ff_cold 8.54 dBm: a resistor reference moves 10% with the res
+       corner, which the slow and fast cold corners cannot share
+   * - 4: target from a diode at the inverter NMOS's density plus a PTAT drop, rppd PTAT
+       resistor
+     - 9.23 dBm, 26.3%
+     - 1.269 V ff_hot (M2), 1.259 V ss_cold (M3)
+     - every row met, with ss_cold at 9.08 dBm and 25.7%
+   * - 4 with the replica four times larger and a lower target
+     - 9.29 dBm, 26.5%
+     - 1.256 V ss_cold, 1.245 V ff_hot
+     - ff_cold efficiency 22.8% with its rail at 0.82 V
+   * - 4 with a fifth rhigh and three tenths rsil in the PTAT resistor (the design)
+     - 9.20 dBm, 26.2%
+     - see the README
+     - ss_cold 9.46 dBm, ff_cold 11.92 dBm and 29.4%
+
+The headroom that the inverter keeps above its own bias (vdrv less XMN's Vgs) sets the drive. The
+rows above gave about 0.24 V as the most that ss_cold tolerates at 1.32 V (M3 at 1.275 V) and
+about 0.22 V as the least that ff_cold needs for 9 dBm and 25% at its own rails, while ss_hot
+wants 0.36 V. A target of the form Vgs(replica) + I_ptat R, with I_ptat from a beta multiplier,
+gives that: the replica follows XMN's Vgs over process and temperature, and the PTAT drop grows
+by about half from -40 C to 85 C, so the rail drops out at vddl at ss_hot and stays near 0.95 V at
+ss_cold whatever vddl does. rhigh in the PTAT resistor tilts the drop about 6% towards the fast
+corners, rsil takes some of the temperature slope back, and the ratio to the string's rppd keeps
+the res corner out of it otherwise.
+
+Driver rail regulator
+---------------------
+
+Each of these was met in startup and powerdown runs of the whole amplifier, schematic, at all five
+corners (scratch copies).
+
+**The string drew 17 to 40 uA in power-down.** The keeper still holds vdrv near vddl less a
+threshold, so the string from vdrv conducted. A switch now opens it, gated by the switched rail.
+
+**The header's gate at 1.30 V in power-down (ss_hot and ff_hot).** With the string switch on pd,
+the comparator saw no string current while the PTAT copy was still alive, and pulled hg to vss for
+a few tens of ns. The switch now follows the switched rail, which falls with the PTAT current.
+
+**Power-down current of 35 uA at ff_hot with the drive on.** The comparator's PMOS mirror sat on the
+switched rail, so hg, pulled up to vddl in power-down, forward-biased its well and held itself
+near 0.7 V with the header half on. The mirror now sits on vddl, and its NMOS copy shares the
+string's switch, so nothing conducts once the rail is off. A 3 Mohm rhigh from hg to vss holds hg
+at 0.9 vddl in power-down, so the comparator's sink never holds the whole rail.
+
+**Start-up of 3.7 us at ss_cold.** A 2 Mohm start-up resistor charged the beta multiplier's
+large gates too slowly. A start-up device now pulls the PMOS diode down while the PTAT gate is
+low, and start-up settles in 1.0 to 1.4 us.
+
+**The rail rose 0.11 V from vddl = 1.08 V to 1.32 V.** Channel-length modulation in the beta
+multiplier's NMOS pair made the PTAT current follow vddl by about 28%. NMOS cascodes that hold
+XB2's drain at XB1's, and 4 um PMOS mirrors, brought the rise at ss_cold under 10 mV.
+
+**An error amplifier with a resistor reference could not reach its target at ff.** A PMOS-input
+amplifier starves at 1.08 V, which suits drop-out, but its output stops about 0.1 V under its tail
+and could not lift the header's gate far enough at ff_hot. The comparator that replaced it swings
+from vss to vddl.
+
+Layout and extraction
+---------------------
+
+**Finger-by-finger extraction made each run about five times slower.** Magic extracts each of the
+432 fingers as a device of its own, and a power run of the whole amplifier took 40 minutes. The
+layout script now also extracts a flat netlist in which Magic merges the fingers of each device
+into one instance with m = 144, with the same wiring capacitance, and both configurations name it
+as the extracted netlist. A startup run gave the same figures to four digits either way.
+
+**Magic writes rppd without EXTBlock.** The layout script has KLayout add layer 111/0 over each
+resistor body before the GDS is written.
+
+**The kit's cap_cmim generator stops a side at 30 um.** C2 is 58 um square, well inside the kit's
+MIM rules, so the script passes wmax and lmax.

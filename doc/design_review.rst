@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and
 the plan and worked each case by hand. A second review of the plan added three more cases (S1 to
-S3). This table keeps each finding that held, how the design now answers it, and the testbench or
-test that covers it. "signoff run" means the whole sign-off of signoff/appian.toml, where every
+S3). The first cut was then read and run again at ss_hot and tt (D1 to D5), and the regulated
+driver rail that answered D1 and D2 was reviewed by hand arithmetic alone before it was committed
+(V1 to V6). This table keeps each finding that held, how the design now answers it, and the
+testbench or test that covers it. "signoff run" means the whole sign-off of signoff/appian.toml, where every
 row is run at each corner it names; figures for each row are in the README.
 
 .. list-table::
@@ -53,8 +55,9 @@ row is run at each corner it names; figures for each row are in the README.
      - critical
      - At vddl = 1.32 V the header's \|Vgs\| is the whole rail, and in power-down with the drive on
        the inverter can pull the header's drain below vss.
-     - The header's gate comes from an rppd divider to about 0.1 V. In power-down an hv NMOS
-       grounds the driver input and a diode-connected NMOS keeps vdrv near vddl.
+     - The header is the regulator's pass device (D2), so its gate sits at 0.5 to 0.75 V when
+       vddl is 1.32 V. In power-down an hv NMOS grounds the driver input and a diode-connected
+       NMOS keeps vdrv near vddl.
      - power and powerdown print the header's peak on its own line (vpk_header).
    * - R7
      - critical
@@ -87,15 +90,14 @@ row is run at each corner it names; figures for each row are in the README.
      - critical
      - An M1 sized for ss_hot carries 36 to 45 mA at ff, saturates the stack and takes M1's \|Vgd\|
        to about 1.31 V.
-     - The stress budget is taken from the saturated swing. The driver's rail sits about 0.12 V
-       under vddl at ff, so the drive into g1 is bounded.
+     - The stress budget is taken from the saturated swing. The driver's rail is regulated (D2), so
+       the drive into g1 is bounded at every corner.
      - power at ff_cold and ff_hot, 1.98 V, and the 20 mismatch samples at each.
    * - R13
      - major
      - The ladder gives g2 a time constant near 55 ns, so 100-cycle steps do not settle.
-     - Steps of 300 cycles, backed by a recorded comparison against 1500-cycle steps (P1dB within
-       0.04 dB, stress within 0.3 mV at tt). It was made before C3 was cut to 0.29 pF and is listed
-       to be repeated.
+     - Steps of 300 cycles, backed by a recorded comparison against 1500-cycle steps, repeated on
+       the present design (V6).
      - make step-compare; the record is doc/step_compare.txt.
    * - R14
      - major
@@ -127,3 +129,77 @@ row is run at each corner it names; figures for each row are in the README.
      - vbp is a PMOS diode from vddl pulled down by an NMOS copy of the bench current, with an
        rppd pull-up that takes it to vddl in power-down.
      - powerdown at ff_hot (idd_ua and idd_off_ua).
+   * - D1
+     - critical
+     - ss_hot, 1.62 V: P1dB 5.8 dBm and 17.4% efficiency. At the last sweep step the drain swings
+       only from 0.84 to 2.28 V while d1 falls to 0.13 V, with fundamentals of 0.35, 0.26 and
+       0.18 V on M1, M2 and M3, so M1 reaches its knee with 0.8 V of the drain's headroom unused.
+     - 720 um devices, C2 of 5 pF and C3 of 0.5 pF, centred for the 1.62 V split, and a driver rail
+       that drops out at vddl at ss_hot. The attempts are in the design notes.
+     - power at ss_cold and ss_hot (p1db, efficiency, vds1_amp to vds3_amp, swing_ratio).
+   * - D2
+     - critical
+     - 1.98 V, every corner: each device idles near 0.66 V, so a saturated stack puts about 1.32 V
+       on every device. The first cut met stress only because its swing did not saturate, and any
+       wider stack broke it.
+     - The driver rail vdrv is held at a diode's Vgs plus a PTAT drop by a regulator in pa_bias,
+       with the header as its pass device, so the drive at 1.32 V is no larger than at 1.08 V.
+       The stack's swing at 1.98 V then stays under saturation.
+     - power at 1.98/1.32 V at every corner (stress); the 20 mismatch samples at each fast corner
+       (stress_mismatch); loop prints the rail loop's margin.
+   * - D3
+     - major
+     - Every corner: the testbench's sink delivered 51 to 62 uA instead of 50 uA.
+     - A low-voltage cascode mirror holds both sides at the same Vds.
+     - startup at every corner prints the sink's current (sink_ua, 50.00 to 50.81 uA).
+   * - D4
+     - major
+     - powerdown at ss_cold, 1.98 V: stress 1.315 V, 5 mV from the limit.
+     - As D2. The header's gate goes to vddl in power-down through 300 kohm, and the regulator's
+       string opens only once the switched rail falls, so hg never dips.
+     - powerdown at every corner, both rails at their maximum (stress_powerdown).
+   * - D5
+     - minor
+     - CI took 30 min 2 s on 8 cores with the layout, extraction and model still to come.
+     - The layout script also writes a merged extraction (one instance with m = 144 per device),
+       which simulates at the schematic's speed. Dropping the -24 dBm step was tried and
+       undone, because -13 dBm is already in gain expansion at some corners and the two reference
+       steps then differ by more than 0.5 dB.
+     - the CI wall time recorded in the README.
+   * - V1
+     - critical
+     - ss_cold, vddl 1.08 V: by hand the cascoded PTAT generator looked about 0.1 V short of
+       headroom, so I_ptat and the rail would fall.
+     - None needed. The PTAT gate moves by 1 mV and the rail by 3 mV at ss_cold between 1.08 and
+       1.32 V in scratch operating points of the whole amplifier.
+     - startup at ss_cold (settle_vdrv_ns); the range crossings at ss with bcs and low rails.
+   * - V2
+     - major
+     - ss_cold: P1dB 9.08 dBm in the scratch run, under the 9.5 dBm budget.
+     - The PTAT resistor's mix and the string resistor were moved so ss_cold gets about 25 mV more
+       rail at 1.08 V. ss_hot stays under the 9.5 dBm budget, although the row is met.
+     - power at ss_cold and ss_hot.
+   * - V3
+     - major
+     - ff_hot, 1.98 V: mismatch of a 2 um replica and its copy moves the rail by about 40 mV rms
+       by hand, enough to take M2 over the 1.28 V budget in the largest of 20 samples.
+     - The replica and its copy are four fingers of 2 um and share one source node.
+     - stress_mismatch, 20 samples at each fast corner.
+   * - V4
+     - major
+     - Power-down at 1.32 V: the comparator's sink and the string switch hold the whole rail, and
+       hg could forward-bias a well on the switched rail and keep the header half on.
+     - The comparator's PMOS mirror sits on vddl, and its NMOS copy shares the string's switch. The
+       sink XNS still holds vddl, at the limit and not above it, because a divider that kept hg
+       lower left the header leaking. pa_bias's devices are not in the stress rows.
+     - powerdown at every corner (vpk_header, idd_ua).
+   * - V5
+     - major
+     - ff_hot, 85 C: M1's leakage at 720 um with the ladder and the new leaks could pass 20 uA.
+     - Measured rather than budgeted.
+     - powerdown at ff_hot (idd_ua, idd_off_ua).
+   * - V6
+     - major
+     - C2 of 5 pF doubles g2's time constant to about 0.4 us, so 300-cycle steps may not settle.
+     - The step comparison was repeated on this design.
+     - make step-compare; the record is doc/step_compare.txt.

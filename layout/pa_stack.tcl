@@ -4,8 +4,8 @@
 set finger_w 5      ;# um, w/ng of each stacked device
 set fingers 144     ;# ng of M1, M2 and M3
 set gate_l 0.13
-set c2_side 58      ;# um, square cap_cmim on g2
-set c3_side 18      ;# um, square cap_cmim on g3
+set c2_side 63      ;# um, square cap_cmim on g2
+set c3_side 19      ;# um, square cap_cmim on g3
 set stopper_w 10    ;# um, rppd gate stoppers R2 and R3
 set stopper_l 0.8
 

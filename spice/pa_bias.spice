@@ -30,9 +30,9 @@ XREF ref ref vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 XCR ref vss cap_cmim w=26u l=26u
 
 * feed to g1
-* 1.5 kohm typ, 1.6 kohm at wcs and 85 C: Rb (Cc + Cg1) stays under 10 ns
-* with Cc at 5 pF and Cg1 near 1.2 pF
-XRB ref g1 vss rppd w=2u l=11u b=0
+* 1.2 kohm typ, 1.3 kohm at wcs and 85 C: Rb (Cc + Cg1) stays near 10 ns
+* with Cc at 7 pF and Cg1 near 1.4 pF
+XRB ref g1 vss rppd w=2u l=9.2u b=0
 
 * g1 clamp
 * 2 um: holds g1 at vss, and M1 fades out over more than 10 ns

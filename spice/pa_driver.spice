@@ -23,15 +23,12 @@ XRP vbp inp vss rppd w=0.5u l=38u b=0
 
 * header, the pass device of the driver rail
 * pa_bias's regulator drives hg and holds vdrv at its target.
-* 220 um: 50 mV drop at ss_hot, where the rail drops out at vddl
-XMH vdrv hgate vddl vddl sg13_lv_pmos w=220u l=0.13u ng=44
+* 400 um: at ss_hot, where the rail drops out at vddl, every mV it keeps is drive into g1
+XMH vdrv hgate vddl vddl sg13_lv_pmos w=400u l=0.13u ng=80
 * 1 kohm, the known element at which the loop bench cuts the rail loop
 XRG2 hg hgate vss rppd w=0.5u l=2u b=0
-* hg divider, 300 kohm to pd and 3 Mohm to vss
-* The header is on until the bias is up and off within about 0.2 us of power-down, where hg sits
-* at 0.9 vddl, so XNS in pa_bias never holds the whole rail.
+* 300 kohm to pd: the header is on until the bias is up, and off within about 0.2 us of power-down
 XRH hg pd vss rppd w=0.5u l=580u b=0
-XRL hg vss vss rhigh w=0.5u l=1100u b=0
 
 * 20 pF holds vdrv through the RF cycle
 XCD1 vdrv vss cap_cmim w=82u l=82u
@@ -39,13 +36,18 @@ XCD2 vdrv vss cap_cmim w=82u l=82u
 
 * power-down
 * The clamp shorts rfin, not the inverter input, because XCP would still carry the drive to inp.
-XMC rfin pd vss vss sg13_hv_nmos w=320u l=0.45u ng=32
+* The clamp's gate is filtered over about 30 ns, because cutting the drive at once kicks the
+* drain through the choke and put M3 at 1.289 V at ss_cold with 1.98 V.
+XRC pd pdc vss rppd w=0.5u l=115u b=0
+XCC2 pdc vss cap_cmim w=18u l=18u
+XMC rfin pdc vss vss sg13_hv_nmos w=320u l=0.45u ng=32
 * In power-down out would sit near 0 V under XMP's gate at vddl. About 2 uA through XRU lifts it to 0.15 V or more.
 XRU vdrv out vss rppd w=0.5u l=577u b=0
 XMK vddl vddl vdrv vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* coupling to g1, 5 pF: Rb (Cc + Cg1) stays under 10 ns with Rb at 1.6 kohm and Cg1 at 1.2 pF
-XCC out g1 cap_cmim w=58u l=58u
+* coupling to g1, 7 pF: Rb (Cc + Cg1) stays near 10 ns with Rb at 1.2 kohm and Cg1 near 1.4 pF
+* extracted, so the driver loses only about 1.5 dB in the divider onto g1
+XCC out g1 cap_cmim w=68u l=68u
 
 * estimated wire loads, to remove once the block is drawn
 XW1 rfin vss cparasitic c=10f

@@ -14,9 +14,10 @@ XR2 g2 g2i vss rppd w=10u l=0.8u b=0
 XR3 g3 g3i vss rppd w=10u l=0.8u b=0
 
 * gate shunts
-* 5 pF and 0.5 pF, centred for 1.62 V, where M1 and M2 idle at about 0.45 V and M3 at its own Vgs.
-* A larger C3 puts more swing on M3 at ss_cold with 1.98 V, where it already peaks highest.
-XC2 g2 vss cap_cmim w=58u l=58u
-XC3 g3 vss cap_cmim w=18u l=18u
+* 6 pF and 0.54 pF, centred for 1.62 V with the extracted core, where M1 and M2 idle at about
+* 0.45 V and M3 at its own Vgs. A larger C3 puts more swing on M3 at ss_cold with 1.98 V, where
+* it already peaks highest (0.6 pF took it to 1.30 V).
+XC2 g2 vss cap_cmim w=63u l=63u
+XC3 g3 vss cap_cmim w=19u l=19u
 
 .ends pa_stack
