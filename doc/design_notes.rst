@@ -90,8 +90,11 @@ deck reads with ``load``.
 node. The driver's vectors are now drv_*.
 
 **A power run took 7 minutes.** The first sweep had 18 steps of 450 cycles. It now has 11 steps of
-300 cycles, backed by the recorded comparison in doc/step_compare.txt (P1dB within 0.04 dB and
-the stress within 0.3 mV of 1500-cycle steps at tt, made with C3 at 0.38 pF).
+300 cycles, backed by the recorded comparison in doc/step_compare.txt. Repeated on the present
+design with the extracted core, it gives P1dB within 0.041 dB and the stress within 0.6 mV of
+1500-cycle steps at tt, although C2 of 6 pF doubled g2's time constant. Dropping the -24 dBm
+step to save time was tried and undone: -13 dBm is already in gain expansion at some corners, and
+the two reference steps then differed by more than 0.5 dB.
 
 **The function bench's bias had not settled.** With the tone at 300 ns vbp was still moving, since
 it settles through the PMOS input cap and its 20 kohm bias resistor (about 115 ns). The tone now
@@ -253,9 +256,9 @@ stops growing can do; no such source is in the design.
      - 9.29 dBm, 26.5%
      - 1.256 V ss_cold, 1.245 V ff_hot
      - ff_cold efficiency 22.8% with its rail at 0.82 V
-   * - 4 with a fifth rhigh and three tenths rsil in the PTAT resistor (the design)
+   * - 4 with a fifth rhigh and three tenths rsil in the PTAT resistor
      - 9.20 dBm, 26.2%
-     - see the README
+     - 1.266 V ss_cold (M3), 1.258 V ff_hot (M2)
      - ss_cold 9.46 dBm, ff_cold 11.92 dBm and 29.4%
 
 The headroom that the inverter keeps above its own bias (vdrv less XMN's Vgs) sets the drive. The
@@ -267,6 +270,42 @@ by about half from -40 C to 85 C, so the rail drops out at vddl at ss_hot and st
 ss_cold whatever vddl does. rhigh in the PTAT resistor tilts the drop about 6% towards the fast
 corners, rsil takes some of the temperature slope back, and the ratio to the string's rppd keeps
 the res corner out of it otherwise.
+
+**The extracted core lost 0.7 dB at the slow corners.** The last row above, run again with
+pa_stack taken from its layout (``signoff sim signoff/appian.toml power --samples 0``, extracted,
+scratch), gave 8.71 dBm and 24.4% at ss_hot and 9.03 dBm and 25.5% at ss_cold. The small-signal
+gain fell by about 1 dB and the split moved towards M1 (0.32, 0.28 and 0.25 V at ss_hot). Stress
+at 1.98 V fell as well, to 1.203 V at ss_cold. The extraction adds about 125 fF across each
+device from its interleaved source and drain metal, and the per-finger devices carry more gate
+capacitance than the schematic's multi-finger ones, so less of the inverter's swing reaches g1.
+The stress margin paid for more drive:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted core with
+     - ss_hot P1dB, efficiency
+     - ss_cold P1dB
+     - Stress at 1.98/1.32 V
+   * - 400 um header, Cc 7 pF, Rb 1.2 kohm, C2 5 pF, C3 0.5 pF
+     - 9.12 dBm, 25.8%
+     - 9.58 dBm
+     - 1.236 V ss_cold, 1.219 V ff_hot
+   * - the same with C2 6 pF, C3 0.6 pF
+     - 9.45 dBm, 27.1%
+     - 9.98 dBm
+     - 1.300 V ss_cold (M3)
+   * - the same with C2 6 pF, C3 0.6 pF and Cc 8 pF
+     - 9.51 dBm, 27.3%
+     - 10.04 dBm
+     - 1.306 V ss_cold (M3)
+   * - the same with C2 6 pF, C3 0.5 pF
+     - 9.16 dBm, 25.9%
+     -
+     - 1.237 V ss_cold, 1.229 V ff_hot
+
+The design takes C2 of 6 pF and C3 of 0.54 pF (19 um), between the last two rows; its figures
+are in the README.
 
 Driver rail regulator
 ---------------------
@@ -308,6 +347,11 @@ Layout and extraction
 layout script now also extracts a flat netlist in which Magic merges the fingers of each device
 into one instance with m = 144, with the same wiring capacitance, and both configurations name it
 as the extracted netlist. A startup run gave the same figures to four digits either way.
+
+**The planted layout fault stopped the layout build.** The script first refused an extraction
+whose ports differed from the schematic's, so with g2 shorted to g3 the build failed and the
+fault counted as no catch. It now writes such a netlist with the ports it found and leaves the
+verdict to LVS.
 
 **Magic writes rppd without EXTBlock.** The layout script has KLayout add layer 111/0 over each
 resistor body before the GDS is written.

@@ -134,8 +134,9 @@ row is run at each corner it names; figures for each row are in the README.
      - ss_hot, 1.62 V: P1dB 5.8 dBm and 17.4% efficiency. At the last sweep step the drain swings
        only from 0.84 to 2.28 V while d1 falls to 0.13 V, with fundamentals of 0.35, 0.26 and
        0.18 V on M1, M2 and M3, so M1 reaches its knee with 0.8 V of the drain's headroom unused.
-     - 720 um devices, C2 of 5 pF and C3 of 0.5 pF, centred for the 1.62 V split, and a driver rail
-       that drops out at vddl at ss_hot. The attempts are in the design notes.
+     - 720 um devices, C2 of 6 pF and C3 of 0.54 pF, centred for the 1.62 V split of the extracted
+       core, and a driver rail that drops out at vddl at ss_hot. The attempts are in the design
+       notes.
      - power at ss_cold and ss_hot (p1db, efficiency, vds1_amp to vds3_amp, swing_ratio).
    * - D2
      - critical
@@ -177,7 +178,8 @@ row is run at each corner it names; figures for each row are in the README.
      - major
      - ss_cold: P1dB 9.08 dBm in the scratch run, under the 9.5 dBm budget.
      - The PTAT resistor's mix and the string resistor were moved so ss_cold gets about 25 mV more
-       rail at 1.08 V. ss_hot stays under the 9.5 dBm budget, although the row is met.
+       rail at 1.08 V. Extraction then took 0.7 dB off both slow corners, and a 400 um header,
+       7 pF Cc and larger shunts won it back (design notes).
      - power at ss_cold and ss_hot.
    * - V3
      - major
@@ -196,10 +198,14 @@ row is run at each corner it names; figures for each row are in the README.
    * - V5
      - major
      - ff_hot, 85 C: M1's leakage at 720 um with the ladder and the new leaks could pass 20 uA.
-     - Measured rather than budgeted.
+     - Measured rather than budgeted. The case holds: the sign-off run read 40.9 uA at ff_hot, of
+       which vddl delivers 33.4 uA with the drive on and 10.5 uA with it off. The cause is not yet
+       found, and the row stands open in signoff/pending.
      - powerdown at ff_hot (idd_ua, idd_off_ua).
    * - V6
      - major
-     - C2 of 5 pF doubles g2's time constant to about 0.4 us, so 300-cycle steps may not settle.
-     - The step comparison was repeated on this design.
+     - C2 of 5 pF (now 6 pF) doubles g2's time constant to about 0.4 us, so 300-cycle steps may
+       not settle.
+     - The step comparison was repeated on this design with the extracted core: P1dB moves by
+       0.041 dB and the stress by 0.6 mV from 300 to 1500-cycle steps at tt.
      - make step-compare; the record is doc/step_compare.txt.

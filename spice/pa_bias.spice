@@ -1,4 +1,4 @@
-* pa_bias: class-AB bias for M1, vbp for the driver, power-down switches
+* pa_bias: class-AB bias for M1, vbp and the rail regulator for the driver, power-down switches
 
 .subckt pa_bias vddl iref pd g1 vbp vdrv hg vss
 
@@ -17,7 +17,7 @@ XSW vddl_sw pd_rc vddl vddl sg13_hv_pmos w=80u l=0.4u ng=8
 * mirror, 10 um fingers
 * l=1u: low Vth keeps iref's headroom, long enough that the three outputs match
 XMD iref iref vddl_sw vddl_sw sg13_lv_pmos w=40u l=1u ng=4
-* 3 of 4 fingers: quiescent current inside 3 to 6 mA at every corner with M1 at 96 fingers
+* 3 of 4 fingers: M1 draws 4.8 to 7.2 mA over the corners at 144 fingers
 XMO ref iref vddl_sw vddl_sw sg13_lv_pmos w=30u l=1u ng=3
 * 1:1 copy for vbp
 XMV copy_ref iref vddl_sw vddl_sw sg13_lv_pmos w=40u l=1u ng=4
