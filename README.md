@@ -115,7 +115,9 @@ The run of .ci/run behind the Results took 48 minutes 55 seconds of wall time on
 8 cores, against an aim of 30 minutes; the spec check of signoff/appian.toml alone took 2926 s.
 `make step-compare` ran beside it on 4 cores for most of that time, so the figure is high, and
 the run stopped after signoff/appian.toml because the power-down current was not yet listed as
-pending, so signoff/pa_stack.toml's run is not in it. Most of the time is the 50 power runs (five
+pending, so signoff/pa_stack.toml's run is not in it. That configuration was run on its own on the
+next commit (`signoff run signoff/pa_stack.toml`): SIGNOFF PASS, with DRC clean, LVS matched,
+swing_ratio 1.076 at tt and the planted layout fault caught, its spec check taking 281 s. Most of the time is the 50 power runs (five
 corners, the same five with both rails at their maximum, and 40 mismatch samples).
 
 ## Files
