@@ -320,11 +320,13 @@ threshold, so the string from vdrv conducted. A switch now opens it, gated by th
 the comparator saw no string current while the PTAT copy was still alive, and pulled hg to vss for
 a few tens of ns. The switch now follows the switched rail, which falls with the PTAT current.
 
-**Power-down current of 35 uA at ff_hot with the drive on.** The comparator's PMOS mirror sat on the
-switched rail, so hg, pulled up to vddl in power-down, forward-biased its well and held itself
-near 0.7 V with the header half on. The mirror now sits on vddl, and its NMOS copy shares the
-string's switch, so nothing conducts once the rail is off. A 3 Mohm rhigh from hg to vss holds hg
-at 0.9 vddl in power-down, so the comparator's sink never holds the whole rail.
+**Power-down current of 41 uA at ff_hot with the drive on (open).** The powerdown bench read
+40.8 uA in a scratch run and 40.9 uA in the sign-off run, against 10.8 uA in the first cut; vddl
+delivers 33.4 uA of it with the drive on and 10.5 uA with it off. The comparator's PMOS mirror
+was moved from the switched rail to vddl, so hg pulled up to vddl cannot forward-bias its well,
+and its NMOS copy now shares the string's switch, but the sign-off run of that change still read
+40.9 uA. A 3 Mohm pull-down that held hg at 0.9 vddl was tried and removed; neither run isolated
+its effect. The cause is not yet found, and the row stands in signoff/pending.
 
 **Start-up of 3.7 us at ss_cold.** A 2 Mohm start-up resistor charged the beta multiplier's
 large gates too slowly. A start-up device now pulls the PMOS diode down while the PTAT gate is

@@ -192,8 +192,8 @@ row is run at each corner it names; figures for each row are in the README.
      - Power-down at 1.32 V: the comparator's sink and the string switch hold the whole rail, and
        hg could forward-bias a well on the switched rail and keep the header half on.
      - The comparator's PMOS mirror sits on vddl, and its NMOS copy shares the string's switch. The
-       sink XNS still holds vddl, at the limit and not above it, because a divider that kept hg
-       lower left the header leaking. pa_bias's devices are not in the stress rows.
+       sink XNS still holds vddl in power-down, at the limit and not above it. pa_bias's devices
+       are not in the stress rows, and no run prints their peaks.
      - powerdown at every corner (vpk_header, idd_ua).
    * - V5
      - major
