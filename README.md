@@ -69,7 +69,7 @@ figure.
 The power-down current rose from 10.8 uA in the first cut to 40.9 uA with the regulated driver
 rail, and stands open in signoff/pending with its figures. Every other binding row is met at every
 corner. Each block's shortest testbench also passes at the six range crossings in
-doc/crossings.txt (schematic runs of the same design), and the step-length record is in
+doc/crossings.txt (runs of the same design, pa_stack extracted), and the step-length record is in
 doc/step_compare.txt.
 
 ## Ports
