@@ -104,5 +104,10 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py
 
+# datasheet curves and doc/characteristics.rst from the finished sign-off run
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots/make_plots.py build/signoff/appian
+
 clean:
 	rm -rf build

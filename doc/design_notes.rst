@@ -360,3 +360,33 @@ resistor body before the GDS is written.
 
 **The kit's cap_cmim generator stops a side at 30 um.** C2 is 58 um square, well inside the kit's
 MIM rules, so the script passes wmax and lmax.
+
+Real-number model
+-----------------
+
+These were met while building the model's agreement bench, in scratch runs of its decks at tt
+(extracted core, other blocks schematic) and then in ``signoff sim signoff/appian.toml model``.
+
+**The stack alone compressed too early under a sine.** The first stack run drove g1 with a sine
+from 50 ohm through Cc. At the same g1 fundamental the stack's gain fell much sooner than inside
+the amplifier (8.2 dB against 9.0 dB at 0.5 V on g1), and the cascade put P1dB 0.44 dB under the
+transistors' 12.11 dBm. The driver's own g1 waveform carries a strong second harmonic (0.08 V at
+0.5 V of fundamental) and clips near 0 V, so its peaks sit lower than a sine's, and the stack's
+current pulses differ. The stack run now plays back the driver run's g1 waveform (three
+harmonics, from a low impedance through Cc), and the cascade came within 0.09 dB at tt.
+
+**One gain could not serve three rails.** The stack's small-signal gain rises by about 2.7 dB a
+volt of vdd, so a joint fit at 1.62, 1.8 and 1.98 V with one gain left 0.55 dB errors at the ends.
+The fit now carries a gain slope, and its worst error is about 0.23 dB.
+
+**The expansion hit its bound.** The class-AB expansion of the stack (about 1.7 dB above its
+small-signal gain before it compresses) needed an expansion factor near 2.7, over the first bound
+of 3 when the knee was fitted as well. The bound is now 10.
+
+**A current law linear in the output overstated the idle current.** The first fit of the stack's
+current against load amplitude put 1.4 mA too much at -30 dBm. A square term was added, which
+leaves about 0.7 mA at the smallest step and under 0.2 mA through compression.
+
+**Icarus refused string-typed parameters passed down a level.** ``parameter string`` values given
+to an instance's ``parameter string`` failed to bind in Icarus 13, so the model's file names are
+untyped parameters.

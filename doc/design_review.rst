@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 the plan and worked each case by hand. A second review of the plan added three more cases (S1 to
 S3). The first cut was then read and run again at ss_hot and tt (D1 to D5), and the regulated
 driver rail that answered D1 and D2 was reviewed by hand arithmetic alone before it was committed
-(V1 to V6). This table keeps each finding that held, how the design now answers it, and the
+(V1 to V6). The real-number model's plan was reviewed the same way before the model was written
+(M1 to M5). This table keeps each finding that held, how the design now answers it, and the
 testbench or test that covers it. "signoff run" means the whole sign-off of signoff/appian.toml, where every
 row is run at each corner it names; figures for each row are in the README.
 
@@ -209,3 +210,44 @@ row is run at each corner it names; figures for each row are in the README.
      - The step comparison was repeated on this design with the extracted core: P1dB moves by
        0.041 dB and the stress by 0.6 mV from 300 to 1500-cycle steps at tt.
      - make step-compare; the record is doc/step_compare.txt.
+   * - M1
+     - major
+     - The planted mirror slip as one more PMOS output finger (XMO four of four) raises the idle
+       current by a third. By hand this moves the transistors' P1dB by only 0.4 to 0.8 dB at the
+       slow corners, so with an error of 0.3 dB already there the faulty circuit could still pass.
+     - The planted slip is a two-finger reference (K of 72 instead of 144), which by hand moves
+       P1dB by 1.2 to 1.7 dB.
+     - The fault fault_mirror_ratio (spec:model_p1db) at every corner.
+   * - M2
+     - major
+     - The plan's own CPU figures: about 250 CPU-s a corner, doubled by the fault's rerun, on top
+       of about 20,000 CPU-s for power and powerdown, give at least 47 minutes on 8 cores.
+     - The power and powerdown sweeps were shortened with a recorded comparison, and the model
+       bench's transistor sweep keeps only its two short reference steps and the steps around
+       compression. The fault cannot be limited to fewer corners, because signoff reruns its row
+       at every corner.
+     - The CI wall time recorded in the README.
+   * - M3
+     - major
+     - With V_knee taken as vdd - V_sat / k_out from a stack run at one supply, any k_out
+       reproduces the fitting supply exactly, so a factor-2 slip in k_out moves P1dB by +0.63 dB
+       at 1.62 V and -0.52 dB at 1.98 V and no run notices.
+     - The stack run is made at 1.62 and 1.98 V (and at the corner's own rail when it differs),
+       and k_out and V_knee are fitted to all of them together.
+     - model bench at every corner (the fit's worst error is printed); test_model_fit recovers a
+       known slope and knee.
+   * - M4
+     - major
+     - ff_hot in power-down with the drive on: power-down currents from a run with no drive give
+       about 18 uA where the transistors read 40.9 uA, and a ladder term added to an idle current
+       that already holds the ladder counts it twice.
+     - The power-down run reads both rails with the drive off and on, and the model's power-down
+       vddl current grows with the drive. The enabled vdd current is the stack's idle current at
+       the design's ratio plus the ladder, each counted once.
+     - model bench at ff_hot (pd_idd, pd_iddl, pd_iddl_driven in the fitted file).
+   * - M5
+     - minor
+     - The agreement sweep jumped from -24 to -8.5 dBm, so an input P1dB near -9 dBm would be
+       interpolated across 15.5 dB, and two curves 0.2 dB apart could read 0.8 dB apart.
+     - A -10 dBm step was added, and the bench refuses a compression bracket wider than 1.5 dB.
+     - test_model_bench (a wide bracket fails); model bench at every corner.

@@ -1,0 +1,249 @@
+Appian-Stack datasheet
+======================
+
+Appian-Stack is a 2.44 GHz class-AB power amplifier for the radio of a wearable health monitor, in
+IHP SG13G2. It delivers 9 dBm or more at 1 dB compression into 50 ohm from a 1.62 to 1.98 V stack
+rail, although every transistor that carries RF is a 1.2 V sg13_lv device. Three identical 720 um
+NMOS are stacked in DC and RF series with falling gate shunts (6 pF on g2, 0.54 pF on g3), so each
+holds about a third of the drain swing. A resistive-feedback inverter on its own regulated rail
+drives the bottom gate through 7 pF, and a 1:144 mirror from the 50 uA bench current sets M1's
+class-AB bias. One pin powers the amplifier down, and the gate ladder keeps the off stack's voltage
+divided.
+
+::
+
+            vddl                                          vdd (1.62 to 1.98 V)
+              |                                             |            |
+   +----------+---------+                             [pa_ladder]   [choke, Q=10]
+   |  pa_driver         |                               g3    g2         |
+   |  inverter, Rf,     |           +------ pa_stack ---+-----+---------drain--[output match]--50 ohm
+   |  header to vdrv    |           |  M3  g3, 0.54 pF to vss            |
+   rfin --| C |--inverter--|Cc 7 pF|--+  M2  g2, 6 pF to vss               |
+   +--+-----+----+----+-+   g1      |  M1  g1                            |
+      |pd   |vbp |vdrv|hg   |       +------------------------------------+
+   +--+-----+----+----+-+   |                    vss
+   iref --| pa_bias: mirror 1:144, hv switch, clamp, PTAT regulator |--Rb--+
+   +--------------------------------------------------------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - rfin
+     - input
+     - RF input from a 50 ohm source through the input match
+   * - drain
+     - output
+     - top drain of the stack, fed from vdd through the choke, into the output match
+   * - vdd
+     - supply
+     - stack rail, which also feeds the gate ladder
+   * - vddl
+     - supply
+     - driver and bias rail; the driver's own rail vdrv is regulated from it inside the amplifier
+   * - iref
+     - input
+     - bench current, 50 uA drawn out of the pin
+   * - pd
+     - input
+     - power-down at vddl logic levels, high is off
+   * - vss
+     - ground
+     - ground and substrate
+
+The choke (2.2 nH), the output match and the input match are lumped models with Q = 10 at
+2.44 GHz. They are testbench fixtures in spice/pa_match_out.spice and spice/pa_match_in.spice and
+are not part of the IP, but every figure below includes their loss.
+
+Absolute maximum ratings
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15
+
+   * - Quantity
+     - Maximum
+     - Unit
+   * - Peak \|Vgs\|, \|Vgd\| and \|Vds\| of every stacked and driver device (sg13_lv)
+     - 1.32
+     - V
+   * - Stack rail vdd
+     - 1.98
+     - V
+   * - Driver and bias rail vddl
+     - 1.32
+     - V
+   * - Available input power, enabled or in power-down
+     - input P1dB + 3
+     - dBm
+
+The device limit was checked at both rails' maximum with the drive 3 dB past each corner's own
+input P1dB, in power-down with that drive still applied, and over 40 mismatch samples at the
+fast corners. The highest peak over every such run is in the characteristics table (rows stress,
+stress_powerdown and stress_mismatch). No run went past these ratings.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Quantity
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+   * - Stack rail vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Driver and bias rail vddl
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Bench current out of iref
+     -
+     - 50
+     -
+     - uA
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+   * - Operating drive (available input power)
+     -
+     - -5
+     -
+     - dBm
+
+The corners are tt (1.8 V, 1.2 V, 27 C), ss_cold and ss_hot (ss devices, wcs passives, 1.62 V,
+1.08 V, -40 and 85 C) and ff_cold and ff_hot (ff devices, bcs passives, 1.98 V, 1.32 V, -40 and
+85 C). The operating drive of -5 dBm is about 2 dB past the input P1dB at tt, and the function rows
+judge the output there.
+
+Electrical characteristics
+--------------------------
+
+The table below comes from one ``signoff run signoff/appian.toml`` (and, for swing_ratio, one
+``signoff run signoff/pa_stack.toml``) of the commit named in its first line, written by
+``make plots``. Every figure was simulated with pa_stack from its drawn layout (Magic's
+capacitance extraction) and the other blocks from their schematics, except model_p1db, which
+compares the real-number model with those transistors. signoff labels the rows of
+signoff/appian.toml "schematic" because not every block there is extracted. Stretch rows gate
+nothing and are shown as such. A pending row is listed in signoff/pending with its reason.
+
+.. include:: characteristics.rst
+
+Real-number model
+-----------------
+
+model/appian_pa.sv is a complex-envelope model in real-number SystemVerilog. Each evaluation takes
+the source's open-circuit peak amplitude and phase, the two rails and the enable pin, and gives the
+peak amplitude and phase at the 50 ohm load with the current from each rail. It is combinational,
+so the chip's simulation samples it at its own envelope rate. The temperature is a parameter and
+must match the parameter file's, because each file holds one corner's fit.
+
+The driver and the stack are two stages in cascade. Each takes its linear drive u, expands it as
+class-AB bias does and then saturates it with a Rapp law:
+
+.. math::
+
+   z = u \left(1 + e \frac{(u/u_e)^2}{1 + (u/u_e)^2}\right), \qquad
+   y = \frac{z}{\left(1 + (z/V_{sat})^{2p}\right)^{1/2p}}
+
+For the driver u is the source amplitude times its gain and y is g1's fundamental. For the stack
+u is g1 times its gain and y is the load amplitude, and its saturation follows the stack rail
+through the knee, V_sat = k (vdd - V_knee), so output power and efficiency against supply need no
+table. The two gains multiply to sqrt(G)/2, where G is the small-signal transducer gain. The
+output phase adds the small-signal phase of S21 and, for each stage, a shift that rises as
+(u/u_p)^2 / (1 + (u/u_p)^2). The stack current is the idle current at the design's mirror ratio
+(K = 144, 3/4 of the 50 uA bench current, times the fitted DIBL factor), the ladder's current in
+proportion to vdd, and terms in the load amplitude, its square and the clipped part of the
+stack's drive. The driver and bias current is quadratic in g1. With enable low the output is
+exactly zero and the rails draw the power-down currents, the vddl one rising with the square of
+the drive.
+
+The model bench (``model`` in signoff/appian.toml, measure/model_bench.py) fits every parameter
+at each corner from block runs of the same netlists, never from the power bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Run
+   * - G, S21 phase
+     - AC run of the whole amplifier with its matches at 2.44 GHz
+   * - driver expansion, saturation, AM-PM, driver current
+     - the whole amplifier with its drain held at AC ground, eight drive steps from -30 to
+       +2.5 dBm, so g1 carries the real gate load but the stack cannot compress
+   * - stack gain and its slope with vdd, expansion, saturation, knee, AM-PM, stack current
+     - pa_stack alone behind its choke and output match, at 1.62 and 1.98 V and the corner's own
+       rail. g1 is biased by a copy of the design's reference at the design's ratio and driven
+       with the driver run's own g1 waveforms (three harmonics), then with the largest one scaled
+       up 1.4, 2 and 2.8 times so the stack saturates
+   * - power-down currents
+     - the whole amplifier held in power-down, first undriven, then driven at -2 dBm
+
+The bench then runs the model in Icarus and the transistors in ngspice through the same drive
+steps (two small-signal steps at -30 and -24 dBm, then 1.5 dB steps from -10 to +0.5 dBm) and
+finds both P1dB by the same interpolation. The design values (mirror ratio, copy ratio, bench
+current and stack width) are held in model/design.params.
+
+The agreement at each corner, from the model bench of the same sign-off run:
+
+.. include:: model_agreement.rst
+
+Because the stack run is biased at the design's mirror ratio, a slipped mirror in the amplifier
+moves the transistors but not the model. The planted fault mirror_ratio_slip (a two-finger
+reference, so K = 72) is caught by this row.
+
+Known limits of the model: the driver's saturation is taken as independent of vddl, because the
+regulator holds vdrv, so the model does not follow the rail where it drops out (ss_hot at
+1.08 V, which is also where it was fitted). The current terms are fitted through compression and
+read about 0.7 mA high at the smallest drive. A parameter file serves only its own corner and
+temperature.
+
+Typical curves
+--------------
+
+The curves are written by ``make plots`` (doc/plots/make_plots.py) from the same sign-off run.
+Transistor points have pa_stack extracted and the other blocks on their schematics.
+
+.. figure:: plots/pout_gain.png
+
+   Output power and transducer gain against available input power at tt, ss_cold and ss_hot,
+   transistors (markers) and each corner's fitted model (lines).
+
+.. figure:: plots/am_pm.png
+
+   Output phase against the smallest drive's, the same corners.
+
+.. figure:: plots/efficiency.png
+
+   Drain efficiency against output power from the model fitted at tt, at vdd of 1.62, 1.8 and
+   1.98 V, with transistor points at each rail's own corners.
+
+.. figure:: plots/vds_swing.png
+
+   Fundamental Vds of M1, M2 and M3 at P1dB at every corner, extracted core.
+
+.. figure:: pa_stack_layout.png
+
+   The drawn core (layout/pa_stack.tcl, make layout-png).
