@@ -201,9 +201,10 @@ at each corner from block runs of the same netlists, never from the power bench:
    * - power-down currents
      - the whole amplifier held in power-down, first undriven, then driven at -2 dBm
 
-The bench then runs the model in Icarus and the transistors in ngspice through the same drive
-steps (two small-signal steps at -30 and -24 dBm, then 1.5 dB steps from -10 to +0.5 dBm) and
-finds both P1dB by the same interpolation. The design values (mirror ratio, copy ratio, bench
+The bench then runs the model in Icarus and the transistors in ngspice through the power bench's
+drive steps (-30, -24, -13 and -10 dBm, then 1.5 dB steps from -8.5 to -1 dBm, and 2 dBm) and
+finds both P1dB by the same interpolation. The transistor sweep stops at the step where it has
+compressed, as the power bench's does. The design values (mirror ratio, copy ratio, bench
 current and stack width) are held in model/design.params.
 
 The agreement at each corner, from the model bench of the same sign-off run:

@@ -222,10 +222,10 @@ row is run at each corner it names; figures for each row are in the README.
      - major
      - The plan's own CPU figures: about 250 CPU-s a corner, doubled by the fault's rerun, on top
        of about 20,000 CPU-s for power and powerdown, give at least 47 minutes on 8 cores.
-     - The power and powerdown sweeps were shortened with a recorded comparison, and the model
-       bench's transistor sweep keeps only its two short reference steps and the steps around
-       compression. The fault cannot be limited to fewer corners, because signoff reruns its row
-       at every corner.
+     - The power and powerdown sweeps were shortened with a recorded comparison, and they stop at
+       the step where the amplifier has compressed. The model bench's transistor sweep is that same
+       sweep. The fault cannot be limited to fewer corners, because signoff reruns its row at every
+       corner.
      - The CI wall time recorded in the README.
    * - M3
      - major
@@ -249,5 +249,6 @@ row is run at each corner it names; figures for each row are in the README.
      - minor
      - The agreement sweep jumped from -24 to -8.5 dBm, so an input P1dB near -9 dBm would be
        interpolated across 15.5 dB, and two curves 0.2 dB apart could read 0.8 dB apart.
-     - A -10 dBm step was added, and the bench refuses a compression bracket wider than 1.5 dB.
+     - The bench now runs the power bench's own sweep (-13 and -10 dBm, then 1.5 dB steps up to
+       -1 dBm), and it refuses a compression bracket wider than 1.5 dB.
      - test_model_bench (a wide bracket fails); model bench at every corner.

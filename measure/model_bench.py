@@ -20,13 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 F0 = waves.FREQ_HZ
 POINTS_PER_CYCLE = 40
 
-# transistor and model sweep: two short small-signal steps, then 1.5 dB steps around compression
-# The top step keeps compression bracketed when a slipped mirror moves the input P1dB up to
-# about -1.4 dBm.
-REFERENCE_LEVELS = (-30.0, -24.0)
-MAIN_LEVELS = (-10.0, -8.5, -7.0, -5.5, -4.0, -2.5, -1.0, 0.5)
-REFERENCE_CYCLES = 100
-MAIN_CYCLES = 300
+# the power bench's drive levels, which the transistor sweep takes from benches/sweep.inc
+SWEEP_LEVELS = (-30.0, -24.0, -13.0, -10.0, -8.5, -7.0, -5.5, -4.0, -2.5, -1.0, 2.0)
 WIDEST_BRACKET_DB = 1.5
 
 # driver run, drain at AC ground
@@ -198,19 +193,20 @@ class Bench:
         return off, on, drive
 
     def transistor_sweep(self):
-        levels = REFERENCE_LEVELS + MAIN_LEVELS
-        cycles = [REFERENCE_CYCLES] * len(REFERENCE_LEVELS) + [MAIN_CYCLES] * len(MAIN_LEVELS)
-        shape, stop = pwl([waves.source_amplitude(level) for level in levels], cycles)
-        self.simulate("sweep", "appian_pa drive sweep of the model bench", [
-            f".csparam tstop={stop + 1 / F0:.10e}",
-            f".csparam points={POINTS_PER_CYCLE * MAIN_CYCLES}",
-            f".csparam reference_points={POINTS_PER_CYCLE * REFERENCE_CYCLES}",
-            f".csparam reference_steps={len(REFERENCE_LEVELS)}",
-            f".csparam steps={len(levels)}",
-            f"venv env 0 pwl({shape})"])
+        """The power bench's sweep, which stops at the step where the amplifier has compressed."""
+        sweep_body = self.folder / "power_sweep.inc"
+        sweep_body.write_text((ROOT / "benches/sweep.inc").read_text().replace("$ROOT", str(ROOT)))
+        body = self.folder / "sweep.inc"
+        body.write_text((ROOT / "benches/model/sweep.inc").read_text()
+                        .replace("../fixture.inc", str(ROOT / "benches/fixture.inc"))
+                        .replace("../sweep.inc", str(sweep_body)))
+        self.simulate("sweep", "appian_pa drive sweep of the model bench", [], body)
         steps = sweep.read_sweep(self.folder / "sweep.txt")
-        if len(steps) != len(levels):
-            raise MeasureError(f"the sweep wrote {len(steps)} steps, not {len(levels)}")
+        for step, level in zip(steps, SWEEP_LEVELS):
+            if abs(step.pin_dbm - level) > 0.05:
+                raise MeasureError(f"the sweep's step at {step.pin_dbm:.2f} dBm is not at {level} dBm")
+        if len(steps) > len(SWEEP_LEVELS):
+            raise MeasureError(f"the sweep wrote {len(steps)} steps, more than {len(SWEEP_LEVELS)}")
         return steps
 
 
@@ -339,8 +335,7 @@ def measure():
     params_path = folder / "appian_pa.params"
     write_params(params_path, params)
 
-    levels = REFERENCE_LEVELS + MAIN_LEVELS
-    model = p1db(run_model(folder, params_path, temp, vdd, vddl, levels), "the model")
+    model = p1db(run_model(folder, params_path, temp, vdd, vddl, SWEEP_LEVELS), "the model")
     transistors = p1db(bench.transistor_sweep(), "the transistors")
     return {
         "model_p1db_dbm": model["p1db_dbm"],
