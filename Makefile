@@ -28,11 +28,42 @@ pending:
 sim:
 	signoff sim signoff/appian.toml $(BENCH) --corner $(CORNER)
 
-# step length against five times as long, at tt and at both rails' maximum; rewrites the record
+# The power and powerdown benches as they stand, against the lengths that they had before and
+# against 1500-cycle steps; rewrites the record. The stress rows run at 1.98 V.
+STEP_CORNERS := tt,ss_hot,ss_cold,ff_cold
+STEP_SWEEP_BEFORE := --at lead_cycles=300
+STEP_BEFORE := $(STEP_SWEEP_BEFORE) --at stress_cycles=1000
+STEP_LONG := --at lead_cycles=1500 --at hold_cycles=1500 --at stress_cycles=1000
+STEP_RAILS := --at vdd=1.98 --at vddl=1.32
+
 step-compare:
 	mkdir -p build
-	signoff sim signoff/appian.toml power --corner tt --samples 0 --at hold_cycles=300,1500 -j 4 --out build/step_compare > build/step_compare.txt
-	{ echo "# Written by make step-compare from the netlists of its commit."; cat build/step_compare.txt; } > doc/step_compare.txt
+	rm -rf build/step_compare build/step_compare.txt
+	@set -e; \
+	compare() { \
+		name=$$1; shift; \
+		echo "== $$name: signoff sim signoff/appian.toml $$* --samples 0 -j 3" >> build/step_compare.txt; \
+		/usr/bin/time -f "== $$name took %U s of CPU and %e s of wall time" -a -o build/step_compare.txt \
+			signoff sim signoff/appian.toml "$$@" --samples 0 -j 3 --out build/step_compare/$$name >> build/step_compare.txt; \
+		echo >> build/step_compare.txt; \
+	}; \
+	compare power power --corner $(STEP_CORNERS); \
+	compare power_before power --corner $(STEP_CORNERS) $(STEP_BEFORE); \
+	compare power_long power --corner tt $(STEP_LONG); \
+	compare powerdown powerdown --corner ff_hot $(STEP_RAILS); \
+	compare powerdown_before powerdown --corner ff_hot $(STEP_RAILS) $(STEP_SWEEP_BEFORE)
+	{ \
+		echo "# Written by make step-compare from the netlists of its commit."; \
+		echo; \
+		echo "Each block is one signoff sim of the power or powerdown bench, pa_stack extracted, without"; \
+		echo "mismatch. power and powerdown run as the benches stand: the steps from -30 to -10 dBm last 60"; \
+		echo "cycles and the others 300, the sweep ends with the step where the gain has fallen 1 dB, and"; \
+		echo "the stress run lasts 600 cycles. The _before blocks set the lengths that the benches had before"; \
+		echo "(300 cycles for every step, 1000 for the stress run), and power_long holds every step for"; \
+		echo "1500 cycles. Both keep the halt after each step. The CPU time of a block is that of all its runs."; \
+		echo; \
+		cat build/step_compare.txt; \
+	} > doc/step_compare.txt
 	cat doc/step_compare.txt
 
 # each block's shortest bench at the range crossings in crossings/appian.toml; rewrites the record

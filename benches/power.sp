@@ -15,8 +15,8 @@ vshape shape 0 pwl(0 0 {edge} 1)
 
 .include sweep.inc
 
-* 1000 cycles: two time constants of g2, so M1's peak is within a few mV of settled
-.param stress_cycles=1000
+* 600 cycles. Only M1's peak still creeps up with g2 after that, by about 3 mV more at 1000 cycles
+.param stress_cycles=600
 .csparam stress_stop={(stress_cycles + 5)/f0}
 .csparam drive_from={(stress_cycles - 6)/f0}
 

@@ -3,32 +3,40 @@
 .param f0=2.44e9
 .param edge={2/f0}
 
-* 300 cycles a step. g2 settles with about 200 ns, so three time constants would be 1500
-* cycles, and a recorded comparison with 1500-cycle steps stands in for them. Set hold_cycles
-* from the command line to repeat it.
+* The first lead_steps steps, -30 to -10 dBm, sit far below compression, where g2 hardly moves,
+* so they are held for lead_cycles only. From -8.5 dBm up each step is held for hold_cycles.
+* g2 settles with about 200 ns, so three time constants would be 1500 cycles, and a recorded
+* comparison with 1500-cycle steps stands in for them. Set the lengths from the command line
+* to repeat it.
+.param lead_steps=4
+.param lead_cycles=60
 .param hold_cycles=300
-.param hold={hold_cycles/f0}
 .param sweep_count=11
-.csparam hold_points={40*hold_cycles}
+.func step_start(k) {(min(k, lead_steps)*lead_cycles + max(k - lead_steps, 0)*hold_cycles)/f0}
+.csparam lead_count={lead_steps}
+.csparam lead_length={lead_cycles}
+.csparam hold_length={hold_cycles}
 .csparam sweep_steps={sweep_count}
-.csparam sweep_stop={(sweep_count*hold_cycles + 1)/f0}
+.csparam sweep_stop={step_start(sweep_count) + 1/f0}
+.csparam cycle={1/f0}
+.csparam grid_step=10.24590164p
 
 * open-circuit amplitude for p dBm available from 50 ohm
 .func avail(p) {sqrt(0.4*pwr(10, p/10))}
 
 * sweep_count levels, far below compression to past it, 1.5 dB apart from -10 to -1 dBm
 vsweep env_sweep 0 pwl(0 0
-+ {0*hold+edge} {avail(-30)} {1*hold} {avail(-30)}
-+ {1*hold+edge} {avail(-24)} {2*hold} {avail(-24)}
-+ {2*hold+edge} {avail(-13)} {3*hold} {avail(-13)}
-+ {3*hold+edge} {avail(-10)} {4*hold} {avail(-10)}
-+ {4*hold+edge} {avail(-8.5)} {5*hold} {avail(-8.5)}
-+ {5*hold+edge} {avail(-7)} {6*hold} {avail(-7)}
-+ {6*hold+edge} {avail(-5.5)} {7*hold} {avail(-5.5)}
-+ {7*hold+edge} {avail(-4)} {8*hold} {avail(-4)}
-+ {8*hold+edge} {avail(-2.5)} {9*hold} {avail(-2.5)}
-+ {9*hold+edge} {avail(-1)} {10*hold} {avail(-1)}
-+ {10*hold+edge} {avail(2)} {11*hold} {avail(2)})
++ {step_start(0)+edge} {avail(-30)} {step_start(1)} {avail(-30)}
++ {step_start(1)+edge} {avail(-24)} {step_start(2)} {avail(-24)}
++ {step_start(2)+edge} {avail(-13)} {step_start(3)} {avail(-13)}
++ {step_start(3)+edge} {avail(-10)} {step_start(4)} {avail(-10)}
++ {step_start(4)+edge} {avail(-8.5)} {step_start(5)} {avail(-8.5)}
++ {step_start(5)+edge} {avail(-7)} {step_start(6)} {avail(-7)}
++ {step_start(6)+edge} {avail(-5.5)} {step_start(7)} {avail(-5.5)}
++ {step_start(7)+edge} {avail(-4)} {step_start(8)} {avail(-4)}
++ {step_start(8)+edge} {avail(-2.5)} {step_start(9)} {avail(-2.5)}
++ {step_start(9)+edge} {avail(-1)} {step_start(10)} {avail(-1)}
++ {step_start(10)+edge} {avail(2)} {step_start(11)} {avail(2)})
 
 * vselect picks the sweep (1) or the stress level times its shape (0)
 vselect select 0 dc 1
@@ -37,51 +45,72 @@ brf src_open 0 V = (v(select)*v(env_sweep) + (1 - v(select))*v(env_stress)*v(sha
 rsrc src_open rfin 50
 
 .control
-shell rm -f sweep.txt stress.raw stress_drive.txt peaks.txt current.txt
+shell rm -f sweep.txt sweep_state.raw stress.raw stress_drive.txt peaks.txt current.txt
 set wr_singlescale
 set wr_vecnames
 
 * nodes of the sweep readings and of the devices in stress.inc
-save src_open out drain vdd vddl i(vdd) i(vl)
-save xdut.g1 xdut.xstack.d1 xdut.xstack.d2 xdut.xstack.g2i xdut.xstack.g3i
-save xdut.xdriver.in xdut.xdriver.inp xdut.xdriver.out xdut.vdrv xdut.xdriver.hgate
+set bench_nodes = ( src_open out drain vdd vddl vdd#branch vl#branch )
+set bench_nodes = ( $bench_nodes xdut.g1 xdut.xstack.d1 xdut.xstack.d2 xdut.xstack.g2i xdut.xstack.g3i )
+set bench_nodes = ( $bench_nodes xdut.xdriver.in xdut.xdriver.inp xdut.xdriver.out xdut.vdrv xdut.xdriver.hgate )
 
-* time step T/40, so step k ends on grid point hold_points (k + 1)
-tran 10.24590164p $&sweep_stop 0 10.24590164p
-let idd = -i(vdd)
-let iddl = -i(vl)
-let d1 = v(xdut.xstack.d1)
-let d2 = v(xdut.xstack.d2)
-linearize src_open out idd iddl vdd vddl d1 d2 drain
-set sweep_plot = $curplot
-
-* last 10 cycles and a few points of every step, one block each
-set appendwrite
+* The transient halts after every step so that the step can be read, and the sweep ends with
+* the step where the gain has fallen 1 dB, since no figure reads a later one. A halt adds a
+* breakpoint, so it is placed half way up the next step's edge, away from vsweep's corners.
+* delete also drops the saves, so they are given again with every halt.
+setplot new
+set step_plot = $curplot
 let step = 0
+set appendwrite
 while step < sweep_steps
-  let last = hold_points*(step + 1)
-  let first = last - 404
+  let step_end = lead_length*(step + 1)
+  if step ge lead_count
+    let step_end = lead_length*lead_count + hold_length*(step + 1 - lead_count)
+  end
+  let halt = (step_end + 1)*cycle
+  delete all
+  save $bench_nodes
+  if step lt sweep_steps - 1
+    stop when time > $&halt
+  end
+  if step eq 0
+    tran 10.24590164p $&sweep_stop 0 10.24590164p
+    set sweep_plot = $curplot
+  else
+    resume
+  end
+
+  * last 10 cycles and a few points of the step, on the T/40 grid that ends on the step's end
   setplot new
-  let time = {$sweep_plot}.time[{$sweep_plot}.first, {$sweep_plot}.last]
-  let src = {$sweep_plot}.src_open[{$sweep_plot}.first, {$sweep_plot}.last]
-  let out = {$sweep_plot}.out[{$sweep_plot}.first, {$sweep_plot}.last]
-  let idd = {$sweep_plot}.idd[{$sweep_plot}.first, {$sweep_plot}.last]
-  let iddl = {$sweep_plot}.iddl[{$sweep_plot}.first, {$sweep_plot}.last]
-  let vdd = {$sweep_plot}.vdd[{$sweep_plot}.first, {$sweep_plot}.last]
-  let vddl = {$sweep_plot}.vddl[{$sweep_plot}.first, {$sweep_plot}.last]
-  let d1 = {$sweep_plot}.d1[{$sweep_plot}.first, {$sweep_plot}.last]
-  let d2 = {$sweep_plot}.d2[{$sweep_plot}.first, {$sweep_plot}.last]
-  let drain = {$sweep_plot}.drain[{$sweep_plot}.first, {$sweep_plot}.last]
+  let time = (vector(405) + 40*{$step_plot}.step_end - 404)*grid_step
   setscale time
+  let src = interpolate({$sweep_plot}.src_open)
+  let out = interpolate({$sweep_plot}.out)
+  let idd = -interpolate({$sweep_plot}.vdd#branch)
+  let iddl = -interpolate({$sweep_plot}.vl#branch)
+  let vdd = interpolate({$sweep_plot}.vdd)
+  let vddl = interpolate({$sweep_plot}.vddl)
+  let d1 = interpolate({$sweep_plot}.xdut.xstack.d1)
+  let d2 = interpolate({$sweep_plot}.xdut.xstack.d2)
+  let drain = interpolate({$sweep_plot}.drain)
   wrdata sweep.txt src out idd iddl vdd vddl d1 d2 drain
-  setplot $sweep_plot
+
+  * a reference that disagrees, or a whole sweep without compression, leaves no state and fails the load
+  shell python3 $ROOT/measure/sweep.py . $&sweep_steps
+  load sweep_state.raw
+  set state_plot = $curplot
+  setplot $step_plot
+  let compressed = {$state_plot}.compressed
+  if compressed gt 0
+    break
+  end
   let step = step + 1
 end
 unset appendwrite
+delete all
+save $bench_nodes
 
 * stress level from the sweep's own input P1dB
-* a sweep that never compresses leaves no stress.raw, so the load below fails the run
-shell python3 $ROOT/measure/sweep.py
 load stress.raw
 let stress_amp = amp
 set stress_amp = "$&stress_amp"

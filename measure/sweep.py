@@ -15,6 +15,8 @@ REFERENCE_STEPS = 2
 COMPRESSION_DB = 1.0
 STRESS_OVER_DB = 3.0
 SWEEP_COLUMNS = ("time", "src", "out", "idd", "iddl", "vdd", "vddl", "d1", "d2", "drain")
+DRIVE_FILE = "stress.raw"
+STATE_FILE = "sweep_state.raw"
 
 
 @dataclasses.dataclass
@@ -59,28 +61,48 @@ def measure_step(block):
                 tuple(abs(waves.harmonic(time, volts)) for volts in across))
 
 
-def read_sweep(path):
+def measure_steps(path):
+    """Every step that the sweep has written so far, however few."""
     steps = [measure_step(block) for block in waves.read_blocks(path, SWEEP_COLUMNS)]
-    if len(steps) <= REFERENCE_STEPS:
-        raise MeasureError(f"{path} holds {len(steps)} steps, too few to find compression")
     if np.any(np.diff([step.pin_dbm for step in steps]) <= 0):
         raise MeasureError(f"{path}: the drive does not rise from step to step")
     return steps
 
 
-def compression(steps):
+def read_sweep(path):
+    steps = measure_steps(path)
+    if len(steps) <= REFERENCE_STEPS:
+        raise MeasureError(f"{path} holds {len(steps)} steps, too few to find compression")
+    return steps
+
+
+def small_signal_gain(steps):
     reference = steps[:REFERENCE_STEPS]
-    gain_ss = sum(step.gain_db for step in reference) / len(reference)
     if max(step.gain_db for step in reference) - min(step.gain_db for step in reference) > 0.5:
         raise MeasureError("the first steps differ by over 0.5 dB, so they are no small-signal reference")
+    return sum(step.gain_db for step in reference) / len(reference)
+
+
+def find_compression(steps):
+    """The first crossing of the 1 dB target, or None while every step after the reference is above it.
+
+    Only the steps up to the crossing decide it, so a sweep cut short after that step gives the same answer.
+    """
+    gain_ss = small_signal_gain(steps)
     target = gain_ss - COMPRESSION_DB
     for index in range(REFERENCE_STEPS, len(steps)):
         if steps[index].gain_db <= target:
             before, after = steps[index - 1], steps[index]
             fraction = (before.gain_db - target) / (before.gain_db - after.gain_db)
             return Compression(before.pin_dbm + fraction * (after.pin_dbm - before.pin_dbm), index, fraction, gain_ss)
+    return None
+
+
+def compression(steps):
+    if found := find_compression(steps):
+        return found
     raise MeasureError(f"the sweep never compressed by {COMPRESSION_DB:g} dB (last gain {steps[-1].gain_db:.2f} dB, "
-                       f"small-signal {gain_ss:.2f} dB at {steps[-1].pin_dbm:.2f} dBm in)")
+                       f"small-signal {small_signal_gain(steps):.2f} dB at {steps[-1].pin_dbm:.2f} dBm in)")
 
 
 def at_compression(steps, found, reading):
@@ -118,20 +140,44 @@ def check_drive(time, source, wanted_dbm, what):
     return level
 
 
-def write_drive(path, amplitude):
+def write_number(path, title, name, value):
     """An ASCII rawfile that the deck loads, since ngspice can read no plain number from a file."""
-    Path(path).write_text("Title: stress drive\nDate: none\nPlotname: stress drive\nFlags: real\n"
-                          "No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tamp\tvoltage\n"
-                          f"Values:\n 0\t{amplitude:.12e}\n")
+    Path(path).write_text(f"Title: {title}\nDate: none\nPlotname: {title}\nFlags: real\n"
+                          f"No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\t{name}\tvoltage\n"
+                          f"Values:\n 0\t{value:.12e}\n")
 
 
-def find_drive(folder="."):
-    """Run from the deck between the sweep and the stress run."""
+def write_drive(path, amplitude):
+    write_number(path, "stress drive", "amp", amplitude)
+
+
+def find_drive(folder=".", planned=None):
+    """Run from the deck after each sweep step, with the number of steps that the deck holds.
+
+    sweep_state.raw tells the deck whether the sweep has compressed, and once it has, stress.raw
+    holds the drive of the stress run. Without planned, sweep.txt must hold the whole sweep.
+    """
     folder = Path(folder)
-    (folder / "stress.raw").unlink(missing_ok=True)
-    found = compression(read_sweep(folder / "sweep.txt"))
-    write_drive(folder / "stress.raw", waves.source_amplitude(stress_dbm(found)))
-    print(f"stress drive written: {stress_dbm(found):.4f} dBm available")
+    for name in (DRIVE_FILE, STATE_FILE):
+        (folder / name).unlink(missing_ok=True)
+    steps = measure_steps(folder / "sweep.txt")
+    try:
+        planned = len(steps) if planned is None else int(planned)
+    except ValueError:
+        raise MeasureError(f"'{planned}' is no step count") from None
+    if len(steps) > planned:
+        raise MeasureError(f"sweep.txt holds {len(steps)} steps, more than the {planned} of the sweep")
+
+    if len(steps) < planned:
+        found = find_compression(steps) if len(steps) > REFERENCE_STEPS else None
+    else:
+        found = compression(read_sweep(folder / "sweep.txt"))
+    if found:
+        write_drive(folder / DRIVE_FILE, waves.source_amplitude(stress_dbm(found)))
+        print(f"stress drive written: {stress_dbm(found):.4f} dBm available")
+    else:
+        print(f"no compression in the first {len(steps)} steps")
+    write_number(folder / STATE_FILE, "sweep state", "compressed", 1.0 if found else 0.0)
     return {}
 
 
