@@ -390,3 +390,9 @@ leaves about 0.7 mA at the smallest step and under 0.2 mA through compression.
 **Icarus refused string-typed parameters passed down a level.** ``parameter string`` values given
 to an instance's ``parameter string`` failed to bind in Icarus 13, so the model's file names are
 untyped parameters.
+
+**A model run took about 280 s at tt.** The stack runs held each step for 300 cycles and the driver
+run for 80. With 150 and 60 cycles the agreement moved by 0.03 dB at most at every corner (0.077,
+0.115, 0.081, 0.235 and 0.184 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 0.091,
+0.127, 0.111, 0.234 and 0.195 dB in the sign-off run before; signoff sim model on changed copies),
+the mirror fault still read 0.79 dB at ss_cold, and a run at tt took about 200 s.

@@ -26,12 +26,12 @@ WIDEST_BRACKET_DB = 1.5
 
 # driver run, drain at AC ground
 DRIVER_LEVELS = (-30.0, -13.0, -8.5, -6.0, -4.0, -2.0, 0.0, 2.5)
-DRIVER_CYCLES = 80
+DRIVER_CYCLES = 60
 
 # stack run: the driver's g1 waveforms, then the largest one scaled up to saturate the stack
 STACK_OVERDRIVE = (1.4, 2.0, 2.8)
 STACK_SOURCE_GAIN = 1.2
-STACK_CYCLES = 300
+STACK_CYCLES = 150
 STACK_SUPPLIES = (1.62, 1.98)
 
 # power-down run

@@ -154,3 +154,8 @@ def test_model_agreement_needs_every_figure(tmp_path):
         make_plots.model_figures(tmp_path, "tt")
     with pytest.raises(InputError):
         make_plots.model_figures(tmp_path, "ss_hot")
+
+
+def test_each_row_names_its_source(table):
+    assert table["p1db"]["source"] == "extracted core"
+    assert table["model_p1db"]["source"] == "model against the extracted core"

@@ -236,6 +236,13 @@ def digits(least, greatest):
     return count
 
 
+# what each row's figure was simulated on, when it is not the whole amplifier with the extracted core
+SOURCES = {
+    "model_p1db": "model against the extracted core",
+    "swing_ratio": "extracted core (pa_stack run)",
+}
+
+
 def characteristic(spec, values, reason=None):
     """One table row as text cells, from the row's Values and its pending reason (None if it has none)."""
     name = spec["name"]
@@ -268,6 +275,7 @@ def characteristic(spec, values, reason=None):
 
     if reason is not None:
         cells["status"] = f"pending ({reason})"
+    cells["source"] = SOURCES.get(name, "extracted core")
     return cells
 
 
@@ -312,12 +320,13 @@ def table_rst(rows, run, commit):
              "Each row of the Appian-Stack specification is listed with the values of one sign-off run.",
              "The least and greatest values are taken over the row's corners and mismatch samples, and",
              "the typical value is the one at tt. The stacked core is the extracted layout and the other",
-             "blocks are schematics. The limits are those of signoff/appian.limits.toml, and swing_ratio",
-             "comes from the drawn core's own run against signoff/pa_stack.limits.toml.",
+             "blocks are schematics (source: extracted core). The limits are those of",
+             "signoff/appian.limits.toml, model_p1db compares the real-number model with those transistors,",
+             "and swing_ratio comes from the drawn core's own run against signoff/pa_stack.limits.toml.",
              "",
              ".. list-table::",
              "   :header-rows: 1",
-             "   :widths: 14 34 10 12 12 8 20",
+             "   :widths: 13 30 9 11 11 8 10 16",
              "",
              "   * - Row",
              "     - What it is",
@@ -325,10 +334,11 @@ def table_rst(rows, run, commit):
              "     - Least",
              "     - Greatest",
              "     - Typical (tt)",
+             "     - Source",
              "     - Status"]
     for row in rows:
         lines.append(f"   * - ``{row['name']}``")
-        for key in ("about", "limit", "least", "greatest", "typical", "status"):
+        for key in ("about", "limit", "least", "greatest", "typical", "source", "status"):
             lines.append(f"     - {escape(row[key])}".rstrip())
     return "\n".join(lines) + "\n"
 
