@@ -30,6 +30,8 @@ sim:
 
 # The power and powerdown benches as they stand, against the lengths that they had before and
 # against 1500-cycle steps; rewrites the record. The stress rows run at 1.98 V.
+# A missed row makes signoff sim exit with 1 (powerdown_current is open), so the runs go on and
+# the record keeps the exit status.
 STEP_CORNERS := tt,ss_hot,ss_cold,ff_cold
 STEP_SWEEP_BEFORE := --at lead_cycles=300
 STEP_BEFORE := $(STEP_SWEEP_BEFORE) --at stress_cycles=1000
@@ -39,8 +41,7 @@ STEP_RAILS := --at vdd=1.98 --at vddl=1.32
 step-compare:
 	mkdir -p build
 	rm -rf build/step_compare build/step_compare.txt
-	@set -e; \
-	compare() { \
+	@compare() { \
 		name=$$1; shift; \
 		echo "== $$name: signoff sim signoff/appian.toml $$* --samples 0 -j 3" >> build/step_compare.txt; \
 		/usr/bin/time -f "== $$name took %U s of CPU and %e s of wall time" -a -o build/step_compare.txt \
@@ -60,7 +61,11 @@ step-compare:
 		echo "cycles and the others 300, the sweep ends with the step where the gain has fallen 1 dB, and"; \
 		echo "the stress run lasts 600 cycles. The _before blocks set the lengths that the benches had before"; \
 		echo "(300 cycles for every step, 1000 for the stress run), and power_long holds every step for"; \
-		echo "1500 cycles. Both keep the halt after each step. The CPU time of a block is that of all its runs."; \
+		echo "1500 cycles. Both keep the halts and end the sweep early, as the benches now do, so the"; \
+		echo "_before blocks take less CPU time than the earlier benches did. The CPU time of a block is"; \
+		echo "that of all its runs, and ff_cold runs twice in the power blocks because its own rails are"; \
+		echo "those of the stress row. --corner replaces the corners of every row, so rows such as"; \
+		echo "total_power are judged here at corners that they do not bind."; \
 		echo; \
 		cat build/step_compare.txt; \
 	} > doc/step_compare.txt
