@@ -89,12 +89,12 @@ deck reads with ``load``.
 **A stress vector overwrote the load node.** stress.inc named a vector ``out``, the same as the load
 node. The driver's vectors are now drv_*.
 
-**A power run took 7 minutes.** The first sweep had 18 steps of 450 cycles. It now has 11 steps of
-300 cycles, backed by the recorded comparison in doc/step_compare.txt. Repeated on the present
-design with the extracted core, it gives P1dB within 0.041 dB and the stress within 0.6 mV of
-1500-cycle steps at tt, although C2 of 6 pF doubled g2's time constant. Dropping the -24 dBm
-step to save time was tried and undone: -13 dBm is already in gain expansion at some corners, and
-the two reference steps then differed by more than 0.5 dB.
+**A power run took 7 minutes.** The first sweep had 18 steps of 450 cycles. It was cut to 11 steps
+of 300 cycles, and on the extracted core at tt that moved P1dB by 0.041 dB and the stress by
+0.6 mV against 1500-cycle steps (make step-compare, before the changes in the next section),
+although C2 of 6 pF doubled g2's time constant. Dropping the -24 dBm step to save time was tried
+and undone: -13 dBm is already in gain expansion at some corners, and the two reference steps then
+differed by more than 0.5 dB.
 
 **The function bench's bias had not settled.** With the tone at 300 ns vbp was still moving, since
 it settles through the PMOS input cap and its 20 kohm bias resistor (about 115 ns). The tone now
@@ -107,6 +107,142 @@ the same Vds, and the startup bench prints 50.00 to 50.81 uA over the corners (s
 **The power-down current was still falling at the end of the run.** Read 400 ns after the edge it
 moved by 0.17 uA over the last 41 ns. The drive now stays on for 1 us after the edge, and the edge
 moved to 400 ns, two time constants of g2.
+
+Sweep and stress run length
+---------------------------
+
+The whole sign-off took about 49 minutes on 8 cores against an aim of 30, and nearly all of it was
+the 50 power runs and the 5 powerdown runs. Both benches now do less work for the same figures:
+
+- The four steps far below compression (-30, -24, -13 and -10 dBm) last 60 cycles, and the steps
+  from -8.5 dBm up still last 300. The two reference steps still agree within 0.12 dB. The -13 and
+  -10 dBm steps have not settled after 60 cycles and read 0.18 to 0.41 dB less gain than before,
+  but no figure reads them at the corners below, where the input P1dB falls between -7 and
+  -4 dBm. Every step from -8.5 dBm up that still runs reads within 0.011 dB of its gain before.
+- The sweep transient halts after every step, the deck writes that step to sweep.txt and
+  measure/sweep.py looks for compression in the steps so far. The sweep ends with the step where
+  the gain has fallen 1 dB, because P1dB and every figure at it are interpolated between that step
+  and the one before, so the later steps were never read. At tt this leaves out the steps at -2.5,
+  -1 and 2 dBm, 900 cycles at the highest drive.
+- The power bench's stress run lasts 600 cycles instead of 1000. Every other peak is then within
+  1 mV of its 1000-cycle value, and M1's creeps up by about 3 mV more up to 1000 cycles at tt and
+  at ss_cold with 1.98 V (scratch stress runs at tt, ss_hot and ss_cold with 1.98 V, extracted
+  core).
+
+A halt places a breakpoint of its own, so it is set half way up the next step's edge, where it
+cannot fall next to one of vsweep's corners. ngspice's ``delete all`` drops the saves with the old
+halt, so the deck gives them again each time. With the earlier lengths, the halts and the early end
+give the earlier benches' figures within 0.001 dB in P1dB, 0.005 points in efficiency and 0.1 mV
+in every peak (the power_before runs of ``make step-compare`` against the runs of the earlier
+benches in the table below). Against 1500-cycle steps at tt, P1dB is now 0.042 dB lower and the
+stress 1.7 mV lower (power_long in doc/step_compare.txt), much as with 300 cycles for every step.
+
+Two levers were measured and left out. The matrix solver takes little of the time: in a scratch
+100-cycle stress run at ss_cold, 1.98 V, loading the matrix (evaluating the devices) took 9.9 of
+11.0 s of analysis, and KLU needed 0.81 s to factor and solve against 0.71 s for Sparse 1.3. A
+looser reltol moves the figures. With 1e-3 on the sweep alone, P1dB at tt fell by 0.061 dB and the
+efficiency by 0.40 points, and with 3e-4 and the short reference steps by 0.028 dB and 0.16 points
+(signoff sim power --corner tt, extracted, changed copies of the benches). In the stress run, M3's
+peak Vds at ss_cold with 1.98 V is a spike about 30 ps wide, and reltol of 1e-3 and 3e-4 took it
+from 1.2706 V to 1.2404 V and 1.2539 V (scratch). Both benches keep the project's reltol of 1e-4
+and Sparse 1.3.
+
+The figures below are from ``signoff sim signoff/appian.toml BENCH --corner CORNER --samples 0 -j 1``
+with the benches of commit 537d0c7 and with the present ones, on the same extracted pa_stack
+netlist. At tt and ss_hot signoff also ran the stress row's case with 1.98 V and 1.32 V, and
+ss_cold, ff_cold and powerdown at ff_hot ran with ``--at vdd=1.98 --at vddl=1.32`` alone. Each
+cell gives the figure before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - P1dB (dBm)
+     - Input P1dB (dBm)
+     - Efficiency (%)
+     - vstress_v (V)
+     - Largest peak change
+   * - power tt
+     - 12.115 / 12.114
+     - -5.3445 / -5.3359
+     - 33.50 / 33.50
+     - 1.0821 / 1.0826
+     - M1, -2.7 mV
+   * - power tt, 1.98 V
+     - 13.094 / 13.094
+     - -4.7235 / -4.7139
+     - 34.29 / 34.29
+     - 1.1844 / 1.1845
+     - M1, -2.8 mV
+   * - power ss_hot
+     - 9.316 / 9.313
+     - -6.2591 / -6.2512
+     - 26.53 / 26.52
+     - 1.0759 / 1.0763
+     - M3, -0.5 mV
+   * - power ss_hot, 1.98 V
+     - 12.835 / 12.834
+     - -4.4351 / -4.4286
+     - 33.49 / 33.49
+     - 1.1816 / 1.1820
+     - M1, -2.7 mV
+   * - power ss_cold, 1.98 V
+     - 12.832 / 12.841
+     - -4.7034 / -4.6796
+     - 33.10 / 33.13
+     - 1.2701 / 1.2704
+     - M1, -2.6 mV
+   * - power ff_cold, 1.98 V
+     - 12.600 / 12.605
+     - -5.5375 / -5.5217
+     - 31.99 / 32.01
+     - 1.1882 / 1.1881
+     - M1, -3.0 mV
+   * - powerdown ff_hot
+     -
+     - -5.4705 / -5.4676
+     -
+     - 1.2137 / 1.2137
+     - none over 0.1 mV; idd_ua 40.899 / 40.906
+
+The short reference steps lower the small-signal gain by 0.008 to 0.016 dB, which moves the input
+P1dB up by 0.007 to 0.024 dB, and the efficiency moves by 0.03 points at most. The stress run's
+600 cycles take up to 3.0 mV off M1's peak, which is the largest in none of these runs.
+
+The CPU time of each signoff sim, user time from ``/usr/bin/time``, was as follows. Other
+simulations shared the 8 cores, and the same scratch run took from 8.2 to 11.3 s as the load
+changed, so only the runs made side by side compare closely.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (s)
+     - After (s)
+   * - power tt alone, side by side
+     - 289
+     - 147
+   * - power tt and tt at 1.98 V, two runs
+     - 549
+     - 280
+   * - power ss_hot and ss_hot at 1.98 V, two runs
+     - 520
+     - 246
+   * - power ss_cold, 1.98 V
+     - 262
+     - 140
+   * - power ff_cold, 1.98 V
+     - 277
+     - 132
+   * - powerdown ff_hot alone, side by side
+     - 396
+     - 285
+
+A power run takes about half its former time. A powerdown run saves only its sweep's share,
+because the disable run after the sweep keeps its 1800 ns, which the power-down current needs. In
+doc/step_compare.txt the eight power runs took 995 s of CPU as the benches stand and 1492 s with
+the earlier lengths, both ending the sweep early. Against the roughly 270 s that a power run of the
+earlier benches took above, the early end gives a little more of the saving than the lengths.
 
 Slow corners: the first cut
 ---------------------------

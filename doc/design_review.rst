@@ -97,8 +97,8 @@ row is run at each corner it names; figures for each row are in the README.
    * - R13
      - major
      - The ladder gives g2 a time constant near 55 ns, so 100-cycle steps do not settle.
-     - Steps of 300 cycles, backed by a recorded comparison against 1500-cycle steps, repeated on
-       the present design (V6).
+     - Steps of 300 cycles from -8.5 dBm up and 60 cycles below, backed by a recorded comparison
+       against 1500-cycle steps and against 300 cycles for every step (V6).
      - make step-compare; the record is doc/step_compare.txt.
    * - R14
      - major

@@ -106,10 +106,10 @@ Magic's extraction with each device's fingers merged into one instance. CI runs 
 installs what is missing and calls `make test`.
 
 While designing, `make sim BENCH=power CORNER=tt` runs one testbench at one corner. Three longer
-runs stay outside CI and rewrite their records: `make step-compare` compares sweep step lengths
-(doc/step_compare.txt), `make crossings` runs each block's shortest testbench at the range
-crossings of crossings/appian.toml (doc/crossings.txt), and `make layout-png` redraws
-doc/pa_stack_layout.png.
+runs stay outside CI and rewrite their records: `make step-compare` runs the power and powerdown
+benches against their earlier and longer step lengths (doc/step_compare.txt), `make crossings`
+runs each block's shortest testbench at the range crossings of crossings/appian.toml
+(doc/crossings.txt), and `make layout-png` redraws doc/pa_stack_layout.png.
 
 The run of .ci/run behind the Results took 48 minutes 55 seconds of wall time on this machine's
 8 cores, against an aim of 30 minutes; the spec check of signoff/appian.toml alone took 2926 s.
