@@ -12,18 +12,24 @@ divided.
 
 ::
 
-            vddl                                          vdd (1.62 to 1.98 V)
-              |                                             |            |
-   +----------+---------+                             [pa_ladder]   [choke, Q=10]
-   |  pa_driver         |                               g3    g2         |
-   |  inverter, Rf,     |           +------ pa_stack ---+-----+---------drain--[output match]--50 ohm
-   |  header to vdrv    |           |  M3  g3, 0.54 pF to vss            |
-   rfin --| C |--inverter--|Cc 7 pF|--+  M2  g2, 6 pF to vss               |
-   +--+-----+----+----+-+   g1      |  M1  g1                            |
-      |pd   |vbp |vdrv|hg   |       +------------------------------------+
-   +--+-----+----+----+-+   |                    vss
-   iref --| pa_bias: mirror 1:144, hv switch, clamp, PTAT regulator |--Rb--+
-   +--------------------------------------------------------------+
+           vddl                                                  vdd (1.62 to 1.98 V)
+             |                                                     |          |
+      +------+----------+                                    [pa_ladder]  [choke 2.2 nH, Q=10]
+      |  pa_driver      |                                     g3   g2         |
+   rfin-|C|-inverter-|Cc|---+                                 |    |          |
+      |  Rf, keeper     |   |      +------- pa_stack ---------+----+--------drain--[output match]--50 ohm
+      |  header: vddl   |   |      |  M3  gate g3, 0.54 pF to vss         |
+      |   to vdrv, 20 pF|   +------|  M2  gate g2, 6 pF to vss            |
+      +-+---+----+----+-+   |      |  M1  gate g1                         |
+        |pd |vbp |vdrv|hg   |      +--------------------------------------+
+      +-+---+----+----+-+   |                   vss (substrate)
+   iref-|  pa_bias      |--Rb--+
+      | mirror, hv      |  g1
+      | switch, clamp,  |
+      | PTAT, rail      |
+      | regulator       |
+      +-----------------+
+
 
 Pins
 ----
@@ -213,13 +219,16 @@ The agreement at each corner, from the model bench of the same sign-off run:
 
 Because the stack run is biased at the design's mirror ratio, a slipped mirror in the amplifier
 moves the transistors but not the model. The planted fault mirror_ratio_slip (a two-finger
-reference, so K = 72) is caught by this row.
+reference, so K = 72) is caught by this row at ss_cold. In the same sign-off run the transistors'
+P1dB rose to 10.77 dBm there while the model stayed at 9.97 dBm, 0.79 dB apart. At the other
+corners the two stayed 0.07 to 0.46 dB apart, because the stack saturates against the rail there
+whatever its bias.
 
-Known limits of the model: the driver's saturation is taken as independent of vddl, because the
-regulator holds vdrv, so the model does not follow the rail where it drops out (ss_hot at
-1.08 V, which is also where it was fitted). The current terms are fitted through compression and
-read about 0.7 mA high at the smallest drive. A parameter file serves only its own corner and
-temperature.
+The model has known limits. The driver's saturation does not depend on vddl in the model,
+because the regulator holds vdrv, so a file fitted at 1.2 V does not follow the rail where the
+regulator drops out at a lower vddl. Each file is fitted at its own corner's vddl, so the sign-off
+comparison is not affected. The current terms are fitted through compression and read about
+0.7 mA high at the smallest drive. A parameter file serves only its own corner and temperature.
 
 Typical curves
 --------------

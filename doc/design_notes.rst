@@ -532,3 +532,11 @@ run for 80. With 150 and 60 cycles the agreement moved by 0.03 dB at most at eve
 0.115, 0.081, 0.235 and 0.184 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 0.091,
 0.127, 0.111, 0.234 and 0.195 dB in the sign-off run before; signoff sim model on changed copies),
 the mirror fault still read 0.79 dB at ss_cold, and a run at tt took about 200 s.
+
+**The mirror slip moved P1dB the other way.** By hand a two-finger reference (K = 72) was expected
+to lower P1dB by 1.2 to 1.7 dB at the slow corners. In the sign-off run of the planted fault it
+raised the transistors' P1dB at ss_cold from 9.80 to 10.77 dBm, because at half the idle current
+the small-signal gain falls by about 4.3 dB and the stage then compresses later against it. The
+model stayed at 9.97 dBm, so the row failed there by 0.79 dB. At tt, ss_hot, ff_cold and ff_hot the
+difference was 0.07, 0.46, 0.32 and 0.29 dB, so the fault is caught at one corner only, with
+0.29 dB of margin.

@@ -8,7 +8,7 @@ driver rail that answered D1 and D2 was reviewed by hand arithmetic alone before
 (V1 to V6). The real-number model's plan was reviewed the same way before the model was written
 (M1 to M5). This table keeps each finding that held, how the design now answers it, and the
 testbench or test that covers it. "signoff run" means the whole sign-off of signoff/appian.toml, where every
-row is run at each corner it names; figures for each row are in the README.
+row is run at each corner it names; figures for each row are in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +166,11 @@ row is run at each corner it names; figures for each row are in the README.
      - The layout script also writes a merged extraction (one instance with m = 144 per device),
        which simulates at the schematic's speed. Dropping the -24 dBm step was tried and
        undone, because -13 dBm is already in gain expansion at some corners and the two reference
-       steps then differ by more than 0.5 dB.
-     - the CI wall time recorded in the README.
+       steps then differ by more than 0.5 dB. Later the steps from -30 to -10 dBm were cut to 60
+       cycles, the sweep was made to stop at compression and the stress run to last 600 cycles,
+       which halved a power run. With the model bench and its fault added, .ci/run took 30 min
+       15 s on 8 cores, just over the aim.
+     - the CI wall time recorded in the README; make step-compare.
    * - V1
      - critical
      - ss_cold, vddl 1.08 V: by hand the cascoded PTAT generator looked about 0.1 V short of
@@ -217,7 +220,8 @@ row is run at each corner it names; figures for each row are in the README.
        slow corners, so with an error of 0.3 dB already there the faulty circuit could still pass.
      - The planted slip is a two-finger reference (K of 72 instead of 144), which by hand moves
        P1dB by 1.2 to 1.7 dB.
-     - The fault fault_mirror_ratio (spec:model_p1db) at every corner.
+     - The fault mirror_ratio_slip (spec:model_p1db) at every corner. In the sign-off run it
+       failed the row at ss_cold (0.79 dB) and moved P1dB up, not down as estimated by hand.
    * - M2
      - major
      - The plan's own CPU figures: about 250 CPU-s a corner, doubled by the fault's rerun, on top

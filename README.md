@@ -32,45 +32,46 @@ iref-|  pa_bias      |--Rb--+
 
 ## Results
 
-The figures below come from `signoff run signoff/appian.toml` inside a run of .ci/run on a clean
-clone of commit 651d1ff, on 8 cores. pa_stack was simulated from its drawn layout (Magic's
-capacitance extraction, merged fingers) and the other blocks from their schematics; signoff's
-table calls the run "schematic" because not every block is extracted. The corners are tt (1.8 V,
-1.2 V, 27 C), ss_cold and ss_hot (1.62 V, 1.08 V, -40 and 85 C) and ff_cold and ff_hot (1.98 V,
-1.32 V, -40 and 85 C). The stress rows run every corner with both rails at their maximum (vdd
-1.98 V, vddl 1.32 V); the other rows run at each corner's own rails.
+The datasheet, doc/datasheet.rst, holds every row with its least, greatest and typical value,
+the real-number model and the typical curves. The figures below come from the same run:
+`signoff run signoff/appian.toml` inside a run of .ci/run on a clean clone of commit a79cb39,
+on 8 cores. The source column says what was simulated. "Extracted" means pa_stack from its drawn
+layout (Magic's capacitance extraction, merged fingers) with the other blocks from their
+schematics; signoff's own table calls these rows "schematic" because not every block is
+extracted. The corners are tt (1.8 V, 1.2 V, 27 C), ss_cold and ss_hot (1.62 V, 1.08 V, -40 and
+85 C) and ff_cold and ff_hot (1.98 V, 1.32 V, -40 and 85 C). The stress rows run every corner
+with both rails at their maximum (vdd 1.98 V, vddl 1.32 V).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| Output P1dB (dBm) | >= 9 | 12.12 | 9.81 | 9.32 | 12.60 | 12.83 | met |
-| Drain efficiency at P1dB (%) | >= 25 | 33.5 | 28.2 | 26.5 | 32.0 | 33.4 | met |
-| Drain efficiency at P1dB, typical, stretch (%) | >= 35 | 33.5 | | | | | missed, stretch |
-| Second harmonic at P1dB, stretch (dBc) | <= -30 | -15.7 | -15.5 | -15.0 | -16.3 | -15.2 | missed, stretch |
-| Total power at P1dB (mW) | <= 72 | 53.2 | | | | | met |
-| Peak device voltage, 3 dB past input P1dB, 1.98/1.32 V (V) | <= 1.32 | 1.184 | 1.270 | 1.182 | 1.188 | 1.214 | met |
-| The same in power-down, drive on (V) | <= 1.32 | 1.184 | 1.271 | 1.182 | 1.188 | 1.214 | met |
-| The same over 20 mismatch samples at each fast corner (V) | <= 1.32 | | | | 1.077 to 1.228 (all 40) | | met |
-| Transducer gain at 2.44 GHz (dB) | >= 12 | 18.5 | 17.6 | 16.6 | 19.2 | 19.3 | met |
-| Least Rollett K, 0.1 to 10 GHz | > 1 | 21.6 | 23.2 | 25.7 | 19.5 | 19.5 | met |
-| Largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.980 | 0.980 | 0.980 | 0.980 | 0.980 | met |
-| Loop modulus margin, least of driver and rail loops | >= 0.5 | 0.868 | 0.879 | 0.916 | 0.848 | 0.862 | met |
-| Idle output after enable, no input (dBm) | <= -50 | -167.7 | -161.5 | -155.0 | -145.7 | -153.5 | met |
-| Power-down current, both rails (uA) | <= 20 | | | | | 40.9 | open, in signoff/pending |
-| Output at the stated drive (-5 dBm), enabled from power-down (dBm) | >= 9 | 12.16 | 10.42 | 9.69 | 12.79 | 12.94 | met |
-| Start-up settling (ns) | <= 2000 | 1167 | 1321 | 1364 | 1046 | 1028 | met |
-| Model P1dB against transistors (dB) | <= 0.5 | | | | | | open, no model yet |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Output P1dB (dBm) | >= 9 | 12.11 | 9.80 | 9.31 | 12.61 | 12.83 | extracted | met |
+| Drain efficiency at P1dB (%) | >= 25 | 33.5 | 28.2 | 26.5 | 32.0 | 33.4 | extracted | met |
+| Drain efficiency at P1dB, typical, stretch (%) | >= 35 | 33.5 | | | | | extracted | missed, stretch |
+| Second harmonic at P1dB, stretch (dBc) | <= -30 | -15.7 | -15.5 | -15.0 | -16.3 | -15.2 | extracted | missed, stretch |
+| Total power at P1dB (mW) | <= 72 | 53.2 | | | | | extracted | met |
+| Peak device voltage, 3 dB past input P1dB, 1.98/1.32 V (V) | <= 1.32 | 1.185 | 1.270 | 1.182 | 1.188 | 1.214 | extracted | met |
+| The same in power-down, drive on (V) | <= 1.32 | 1.185 | 1.271 | 1.182 | 1.188 | 1.214 | extracted | met |
+| The same over 20 mismatch samples at each fast corner (V) | <= 1.32 | | | | 0.987 to 1.228 (all 40) | | extracted | met |
+| Transducer gain at 2.44 GHz (dB) | >= 12 | 18.5 | 17.6 | 16.6 | 19.2 | 19.3 | extracted | met |
+| Least Rollett K, 0.1 to 10 GHz | > 1 | 21.6 | 23.2 | 25.7 | 19.5 | 19.5 | extracted | met |
+| Largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.980 | 0.980 | 0.980 | 0.980 | 0.980 | extracted | met |
+| Loop modulus margin, least of driver and rail loops | >= 0.5 | 0.868 | 0.879 | 0.916 | 0.848 | 0.862 | extracted | met |
+| Idle output after enable, no input (dBm) | <= -50 | -167.7 | -161.5 | -155.0 | -145.7 | -153.5 | extracted | met |
+| Power-down current, both rails (uA) | <= 20 | | | | | 40.9 | extracted | open, in signoff/pending |
+| Output at the stated drive (-5 dBm), enabled from power-down (dBm) | >= 9 | 12.16 | 10.42 | 9.69 | 12.79 | 12.94 | extracted | met |
+| Start-up settling (ns) | <= 2000 | 1167 | 1321 | 1364 | 1046 | 1028 | extracted | met |
+| Model P1dB against the transistors (dB) | <= 0.5 | 0.08 | 0.11 | 0.08 | 0.24 | 0.19 | model against extracted | met |
+| Swing ratio at P1dB (signoff/pa_stack.toml) | <= 1.4 | 1.076 | | | | | extracted | met |
 
-The same run gave a swing ratio (largest over smallest fundamental Vds at P1dB) of 1.076 at tt
-with the extracted core. A power run of the same commit with every block on its schematic
-(`signoff sim signoff/appian.toml power --corner tt --schematic`) gave 1.183, with P1dB 12.40 dBm
-and 34.7%. The swing_ratio row of signoff/pa_stack.toml (limit 1.4 at tt) judges the extracted
-figure.
-
-The power-down current rose from 10.8 uA in the first cut to 40.9 uA with the regulated driver
-rail, and stands open in signoff/pending with its figures. Every other binding row is met at every
-corner. Each block's shortest testbench also passes at the six range crossings in
-doc/crossings.txt (runs of the same design, pa_stack extracted), and the step-length record is in
-doc/step_compare.txt.
+The model's own P1dB was 12.19, 9.92, 9.39, 12.84 and 13.01 dBm against the transistors' 12.11,
+9.80, 9.31, 12.61 and 12.83 dBm (doc/model_agreement.rst). The planted mirror slip was caught at
+ss_cold, where the two moved 0.79 dB apart. signoff/pa_stack.toml ended SIGNOFF PASS (DRC clean,
+LVS matched, the layout fault caught) and signoff/appian.toml SIGNOFF OPEN, with only the
+power-down current open. That row rose from 10.8 uA in the first cut to 40.9 uA with the
+regulated driver rail and stands in signoff/pending with its figures. The model bench's own
+power-down run, which starts in power-down instead of entering it 1 us before the reading, gave
+7.6 uA from vdd and 5.3 uA from vddl at ff_hot with the drive on. That points at the way into
+power-down rather than the steady state, but the cause has not been traced.
 
 ## Ports
 
@@ -90,7 +91,8 @@ testbench fixtures and not part of the IP.
 
 ## Setting up and testing
 
-The machine needs ngspice with OSDI, the IHP SG13G2 kit under $PDK_ROOT and the `signoff` command,
+The machine needs ngspice with OSDI, the IHP SG13G2 kit under $PDK_ROOT, Magic, KLayout, Icarus
+Verilog (iverilog and vvp, for the model) and the `signoff` command,
 which is a required tool: it is the project's sign-off, and only SIGNOFF PASS, its last line, is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. On a
 fresh machine of this kind:
@@ -102,33 +104,37 @@ fresh machine of this kind:
 runs `signoff run` on every configuration in signoff/, whole, and prints signoff/pending. The
 core is simulated from its drawn layout, so `make layout` (Magic and KLayout) writes
 build/pa_stack.gds and build/pa_stack_extracted.spice before any sign-off run; the latter is
-Magic's extraction with each device's fingers merged into one instance. CI runs .ci/run, which
-installs what is missing and calls `make test`.
+Magic's extraction with each device's fingers merged into one instance. The tests also run the
+real-number model in Icarus against known answers (tests/test_model.py). CI runs .ci/run, which
+installs what is missing (Icarus too) and calls `make test`.
 
-While designing, `make sim BENCH=power CORNER=tt` runs one testbench at one corner. Three longer
-runs stay outside CI and rewrite their records: `make step-compare` runs the power and powerdown
+While designing, `make sim BENCH=power CORNER=tt` runs one testbench at one corner, and
+`make sim BENCH=model CORNER=tt` fits the model there and compares it with the transistors. After
+a sign-off run, `make plots` rewrites the datasheet's curves, doc/characteristics.rst and
+doc/model_agreement.rst from build/signoff/appian. Three longer runs stay outside CI and rewrite
+their records: `make step-compare` runs the power and powerdown
 benches against their earlier and longer step lengths (doc/step_compare.txt), `make crossings`
 runs each block's shortest testbench at the range crossings of crossings/appian.toml
 (doc/crossings.txt), and `make layout-png` redraws doc/pa_stack_layout.png.
 
-The run of .ci/run behind the Results took 48 minutes 55 seconds of wall time on this machine's
-8 cores, against an aim of 30 minutes; the spec check of signoff/appian.toml alone took 2926 s.
-`make step-compare` ran beside it on 4 cores for most of that time, so the figure is high, and
-the run stopped after signoff/appian.toml because the power-down current was not yet listed as
-pending, so signoff/pa_stack.toml's run is not in it. That configuration was run on its own on the
-next commit (`signoff run signoff/pa_stack.toml`): SIGNOFF PASS, with DRC clean, LVS matched,
-swing_ratio 1.076 at tt and the planted layout fault caught, its spec check taking 281 s. Most of the time is the 50 power runs (five
-corners, the same five with both rails at their maximum, and 40 mismatch samples).
+The run of .ci/run behind the Results took 30 minutes 15 seconds of wall time (1815 s) on this
+machine's 8 cores, against an aim of 30 minutes. One simulation of `make step-compare` ran beside
+it for about its first two minutes. The spec check of signoff/appian.toml took 1210 s and its
+planted faults 436 s, most of which is the mirror slip's five model runs, which signoff ran four
+at a time. signoff/pa_stack.toml's spec check took 144 s. Most of the CPU time is the 50 power
+runs (five corners, the same five with both rails at their maximum, and 40 mismatch samples) and
+the ten model runs.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: pa_stack, pa_ladder, pa_bias, pa_driver, the top level appian_pa, and the two match fixtures |
-| benches/ | the ngspice testbenches sparam, power, powerdown, function, loop and startup, with their shared includes |
-| measure/ | the Python post scripts that compute the figures from the testbenches' output |
+| benches/ | the ngspice testbenches sparam, power, powerdown, function, loop and startup, with their shared includes, and in benches/model/ the block decks of the model bench |
+| measure/ | the Python post scripts that compute the figures from the testbenches' output, and the model bench with its fits |
+| model/ | the real-number SystemVerilog model appian_pa.sv, its sweep testbench and the design values that it holds |
 | layout/ | the Magic script that draws pa_stack from the kit's generators, and the script behind doc/pa_stack_layout.png |
-| tests/ | pytest tests of the post scripts, their inputs in tests/cases, and the planted faults in tests/faults |
+| tests/ | pytest tests of the post scripts, the fits and the datasheet generator, the model's Icarus testbench, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the whole amplifier and of the drawn core, the locked limits and the pending list |
 | crossings/ | the configuration of the range-crossing corners, run by `make crossings` |
-| doc/ | the design review, the design notes, the step-length and crossing records, and a picture of the core's layout |
+| doc/ | the datasheet with its generated table and curves (doc/plots/make_plots.py writes them), the design review, the design notes, the step-length and crossing records, and a picture of the core's layout |
