@@ -22,6 +22,7 @@ from matplotlib.lines import Line2D
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "measure"))
 
+import model_bench
 import sweep
 import waves
 
@@ -128,16 +129,7 @@ def read_post(path):
 
 
 def read_params(path):
-    params = {}
-    for number, line in enumerate(need_file(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            name, text = words
-            params[name] = float(text)
-        except ValueError:
-            raise InputError(f"{path}:{number}: '{line.strip()[:60]}' is not 'name value'") from None
+    params = model_bench.read_params(path)
     for name in ("temp_c", "vdd_fit", "vddl_fit"):
         if name not in params:
             raise InputError(f"{path} lacks {name}")
@@ -313,29 +305,23 @@ def escape(text):
     return re.sub(r"_(?=\W|$)", r"\\_", text)
 
 
+def table_head(run, commit, text, widths, headers):
+    """A generated file's first comment, its text, and the head of its list-table."""
+    lines = [f".. Written by doc/plots/make_plots.py from the sign-off run in {run}.", f"   {commit}", ""]
+    lines += [*text, ""] if text else []
+    lines += [".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", ""]
+    return lines + [f"   * - {headers[0]}"] + [f"     - {header}" for header in headers[1:]]
+
+
 def table_rst(rows, run, commit):
-    lines = [f".. Written by doc/plots/make_plots.py from the sign-off run in {run}.",
-             f"   {commit}",
-             "",
-             "Each row of the Appian-Stack specification is listed with the values of one sign-off run.",
-             "The least and greatest values are taken over the row's corners and mismatch samples, and",
-             "the typical value is the one at tt. The stacked core is the extracted layout and the other",
-             "blocks are schematics (source: extracted core). The limits are those of",
-             "signoff/appian.limits.toml, model_p1db compares the real-number model with those transistors,",
-             "and swing_ratio comes from the drawn core's own run against signoff/pa_stack.limits.toml.",
-             "",
-             ".. list-table::",
-             "   :header-rows: 1",
-             "   :widths: 13 30 9 11 11 8 10 16",
-             "",
-             "   * - Row",
-             "     - What it is",
-             "     - Limit",
-             "     - Least",
-             "     - Greatest",
-             "     - Typical (tt)",
-             "     - Source",
-             "     - Status"]
+    text = ["Each row of the Appian-Stack specification is listed with the values of one sign-off run.",
+            "The least and greatest values are taken over the row's corners and mismatch samples, and",
+            "the typical value is the one at tt. The stacked core is the extracted layout and the other",
+            "blocks are schematics (source: extracted core). The limits are those of",
+            "signoff/appian.limits.toml, model_p1db compares the real-number model with those transistors,",
+            "and swing_ratio comes from the drawn core's own run against signoff/pa_stack.limits.toml."]
+    lines = table_head(run, commit, text, "13 30 9 11 11 8 10 16",
+                       ["Row", "What it is", "Limit", "Least", "Greatest", "Typical (tt)", "Source", "Status"])
     for row in rows:
         lines.append(f"   * - ``{row['name']}``")
         for key in ("about", "limit", "least", "greatest", "typical", "source", "status"):
@@ -348,18 +334,9 @@ AGREEMENT_FIGURES = ("model_p1db_dbm", "transistor_p1db_dbm", "p1db_error_db", "
 
 def agreement_rst(figures, run, commit):
     """The model bench's own figures at every corner, from each run's command.log."""
-    lines = [f".. Written by doc/plots/make_plots.py from the sign-off run in {run}.",
-             f"   {commit}",
-             "",
-             ".. list-table::",
-             "   :header-rows: 1",
-             "   :widths: 16 16 16 16 16",
-             "",
-             "   * - Corner",
-             "     - Model P1dB (dBm)",
-             "     - Transistor P1dB (dBm)",
-             "     - Difference (dB)",
-             "     - Worst stack fit error (dB)"]
+    lines = table_head(run, commit, [], "16 16 16 16 16",
+                       ["Corner", "Model P1dB (dBm)", "Transistor P1dB (dBm)", "Difference (dB)",
+                        "Worst stack fit error (dB)"])
     for corner, values in figures.items():
         lines.append(f"   * - {corner}")
         lines += [f"     - {values[name]:.2f}" for name in AGREEMENT_FIGURES]
