@@ -8,7 +8,7 @@ appian_pa enabled from power-down: quiet output without input, then output power
 .param f0=2.44e9
 .param edge={2/f0}
 
-* stated drive, dBm available from 50 ohm, about 2 dB past the input P1dB at tt (-7.0 dBm)
+* stated drive, dBm available from 50 ohm, just past the input P1dB at every corner
 .param pin_func=-5
 
 vdd vdd 0 {vdd}

@@ -6,9 +6,9 @@ IHP SG13G2. It delivers 9 dBm or more at 1 dB compression into 50 ohm from a 1.6
 rail, although every transistor that carries RF is a 1.2 V sg13_lv device. Three identical 720 um
 NMOS are stacked in DC and RF series with falling gate shunts (6 pF on g2, 0.54 pF on g3), so each
 holds about a third of the drain swing. A resistive-feedback inverter on its own regulated rail
-drives the bottom gate through 7 pF, and a 1:144 mirror from the 50 uA bench current sets M1's
-class-AB bias. One pin powers the amplifier down, and the gate ladder keeps the off stack's voltage
-divided.
+drives the bottom gate through 7 pF, and a 1:144 mirror fed with 3/4 of the 50 uA bench current
+sets M1's class-AB bias. One pin powers the amplifier down, and the gate ladder keeps the off
+stack's voltage divided.
 
 ::
 
@@ -140,8 +140,8 @@ Operating conditions
 
 The corners are tt (1.8 V, 1.2 V, 27 C), ss_cold and ss_hot (ss devices, wcs passives, 1.62 V,
 1.08 V, -40 and 85 C) and ff_cold and ff_hot (ff devices, bcs passives, 1.98 V, 1.32 V, -40 and
-85 C). The operating drive of -5 dBm is about 2 dB past the input P1dB at tt, and the function rows
-judge the output there.
+85 C). The operating drive of -5 dBm is 0.3 dB past the input P1dB at tt (-5.34 dBm) and 1.2 to
+1.7 dB past it at the slow corners, and the function rows judge the output there.
 
 Electrical characteristics
 --------------------------
