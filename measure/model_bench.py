@@ -266,23 +266,30 @@ def fit(design, temp, vdd, vddl, s21, driver_rows, stack_runs, powerdown):
                     "stack_gain_per_v_db": stack["gain_per_v"], "stack_knee_v": stack["knee_v"]}
 
 
-def run_model(folder, params_path, temp, vdd, vddl, levels):
-    """The model in Icarus through the given levels, as sweep steps."""
+def simulate_model(folder, params_path, temp, vdd, vddl, levels):
+    """The model's sweep testbench in Icarus through the given levels: its output and exit code."""
     folder = Path(folder)
     level_file = folder / "model_levels.txt"
     level_file.write_text("".join(f"{level:.6f}\n" for level in levels))
     binary = folder / "model_sweep.vvp"
+    top = "-Pappian_pa_sweep."
     compile_run = subprocess.run(
         ["iverilog", "-g2012", "-o", str(binary),
-         f"-Pappian_pa_sweep.PARAM_FILE=\"{params_path}\"", f"-Pappian_pa_sweep.LEVEL_FILE=\"{level_file}\"",
-         f"-Pappian_pa_sweep.TEMP_C={temp}", f"-Pappian_pa_sweep.VDD={vdd}", f"-Pappian_pa_sweep.VDDL={vddl}",
+         f'{top}PARAM_FILE="{Path(params_path).resolve()}"', f'{top}LEVEL_FILE="{level_file}"',
+         f"{top}TEMP_C={float(temp)}", f"{top}VDD={float(vdd)}", f"{top}VDDL={float(vddl)}",
          str(ROOT / "model/appian_pa.sv"), str(ROOT / "model/sweep_tb.sv")],
         capture_output=True, text=True)
     if compile_run.returncode != 0:
-        raise MeasureError(f"iverilog failed: {compile_run.stderr.strip()[:300]}")
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    (folder / "model_sweep.log").write_text(result.stdout + result.stderr)
-    return model_steps(result.stdout, result.returncode, vdd, vddl, len(levels))
+        raise MeasureError(f"iverilog failed on {params_path}: {compile_run.stderr.strip()[:300]}")
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
+    return result.stdout + result.stderr, result.returncode
+
+
+def run_model(folder, params_path, temp, vdd, vddl, levels):
+    """The model through the given levels, as sweep steps."""
+    text, returncode = simulate_model(folder, params_path, temp, vdd, vddl, levels)
+    (Path(folder) / "model_sweep.log").write_text(text)
+    return model_steps(text, returncode, vdd, vddl, len(levels))
 
 
 def model_steps(text, returncode, vdd, vddl, count):

@@ -162,26 +162,12 @@ def power_curve(path):
 def run_model(params_path, params, vdd, vddl, levels=MODEL_LEVELS):
     """The real-number model through the given drive levels at one pair of rails."""
     with tempfile.TemporaryDirectory(prefix="appian_plots_") as scratch:
-        scratch = Path(scratch)
-        level_file = scratch / "levels.txt"
-        level_file.write_text("".join(f"{level:.4f}\n" for level in levels))
-        binary = scratch / "sweep.vvp"
-        top = "-Pappian_pa_sweep."
-        compile_run = subprocess.run(
-            ["iverilog", "-g2012", "-o", str(binary),
-             f'{top}PARAM_FILE="{Path(params_path).resolve()}"', f'{top}LEVEL_FILE="{level_file}"',
-             f"{top}TEMP_C={float(params['temp_c'])}", f"{top}VDD={float(vdd)}", f"{top}VDDL={float(vddl)}",
-             str(ROOT / "model/appian_pa.sv"), str(ROOT / "model/sweep_tb.sv")],
-            capture_output=True, text=True)
-        if compile_run.returncode != 0:
-            raise InputError(f"iverilog failed on {params_path}: {compile_run.stderr.strip()[:300]}")
-        result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=scratch)
-    text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"FATAL", text, re.I):
+        text, returncode = model_bench.simulate_model(scratch, params_path, params["temp_c"], vdd, vddl, levels)
+    if returncode != 0 or re.search(r"FATAL", text, re.I):
         raise InputError(f"the model stopped on {params_path} at vdd {vdd} V: {text.strip()[-300:]}")
 
     rows = []
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         words = line.split()
         if words[:1] == ["step"]:
             try:
