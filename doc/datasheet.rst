@@ -146,9 +146,9 @@ The corners are tt (1.8 V, 1.2 V, 27 C), ss_cold and ss_hot (ss devices, wcs pas
 Electrical characteristics
 --------------------------
 
-The table below comes from one ``signoff run signoff/appian.toml`` (and, for swing_ratio, one
-``signoff run signoff/pa_stack.toml``) of the commit named in its first line, written by
-``make plots``. Every figure was simulated with pa_stack from its drawn layout (Magic's
+The table below comes from ``signoff run signoff/appian.toml`` (and, for swing_ratio,
+``signoff run signoff/pa_stack.toml``) inside a run of .ci/run on a clean clone of commit a79cb39,
+and ``make plots`` wrote it from that run. Every figure was simulated with pa_stack from its drawn layout (Magic's
 capacitance extraction) and the other blocks from their schematics, except model_p1db, which
 compares the real-number model with those transistors. signoff labels the rows of
 signoff/appian.toml "schematic" because not every block there is extracted. Stretch rows gate
@@ -233,7 +233,7 @@ comparison is not affected. The current terms are fitted through compression and
 Typical curves
 --------------
 
-The curves are written by ``make plots`` (doc/plots/make_plots.py) from the same sign-off run.
+The curves were written by ``make plots`` (doc/plots/make_plots.py) from the same sign-off run.
 Transistor points have pa_stack extracted and the other blocks on their schematics.
 
 .. figure:: plots/pout_gain.png

@@ -123,12 +123,13 @@ it for about its first two minutes. The spec check of signoff/appian.toml took 1
 planted faults 436 s, most of which is the mirror slip's five model runs, which signoff ran four
 at a time. signoff/pa_stack.toml's spec check took 144 s. Most of the CPU time is the 50 power
 runs (five corners, the same five with both rails at their maximum, and 40 mismatch samples) and
-the ten model runs. A later run of .ci/run on a clean clone of 0238cf7, whose changes after a79cb39
-are the datasheet generator's refactoring, the datasheet and the step-length record, was green as
-well and took 1927 s (32 minutes 7 seconds), with an aborted run's eight simulations still ending
-beside it for its first 20 s. Its figures differ from those above by 0.007 at most (efficiency at
-ff_hot, 33.444 against 33.437%), although the netlists and benches are the same. The cause of
-that small spread was not looked into.
+the ten model runs. Two later runs of .ci/run on clean clones were green as well. Their changes after a79cb39 are
+the datasheet generator's refactoring, the datasheet and the step-length record. The run of
+0238cf7 took 1927 s, with an aborted run's eight simulations still ending beside it for its first
+20 s, and the run of 493d57c, with nothing else on the machine, took 1907 s (31 minutes 47
+seconds), so the aim is missed by about two minutes. Their figures differ from those above by
+0.007 at most (efficiency at ff_hot, 33.444 against 33.437%), although the netlists and benches
+are the same. The cause of that small spread was not looked into.
 
 ## Files
 
