@@ -169,7 +169,7 @@ row is run at each corner it names; figures for each row are in the datasheet.
        steps then differ by more than 0.5 dB. Later the steps from -30 to -10 dBm were cut to 60
        cycles, the sweep was made to stop at compression and the stress run to last 600 cycles,
        which halved a power run. With the model bench and its fault added, .ci/run took 30 min
-       15 s on 8 cores, just over the aim.
+       15 s to 31 min 47 s on 8 cores in three runs, so the aim is missed by up to 2 minutes.
      - the CI wall time recorded in the README; make step-compare.
    * - V1
      - critical
