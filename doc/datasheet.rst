@@ -227,8 +227,9 @@ whatever its bias.
 The model has known limits. The driver's saturation does not depend on vddl in the model,
 because the regulator holds vdrv, so a file fitted at 1.2 V does not follow the rail where the
 regulator drops out at a lower vddl. Each file is fitted at its own corner's vddl, so the sign-off
-comparison is not affected. The current terms are fitted through compression and read about
-0.7 mA high at the smallest drive. A parameter file serves only its own corner and temperature.
+comparison is not affected. The current terms are fitted through compression. The vdd current
+reads 0.5 to 1.15 mA high at -30 and -24 dBm and within 0.5 mA of the transistors from -8.5 dBm
+up to compression (tt, ss_cold and ff_hot in the .ci/run of 493d57c). A parameter file serves only its own corner and temperature.
 
 Typical curves
 --------------

@@ -520,8 +520,10 @@ small-signal gain before it compresses) needed an expansion factor near 2.7, ove
 of 3 when the knee was fitted as well. The bound is now 10.
 
 **A current law linear in the output overstated the idle current.** The first fit of the stack's
-current against load amplitude put 1.4 mA too much at -30 dBm. A square term was added, which
-leaves about 0.7 mA at the smallest step and under 0.2 mA through compression.
+current against load amplitude put 1.4 mA too much at -30 dBm (scratch, tt). A square term was
+added. In the .ci/run of 493d57c the model's vdd current still reads 0.5 to 1.15 mA high at -30
+and -24 dBm, and within 0.5 mA of the transistors from -8.5 dBm up to compression (tt, ss_cold
+and ff_hot compared).
 
 **Icarus refused string-typed parameters passed down a level.** ``parameter string`` values given
 to an instance's ``parameter string`` failed to bind in Icarus 13, so the model's file names are
@@ -530,11 +532,11 @@ untyped parameters.
 **A model run took about 280 s at tt.** The stack runs held each step for 300 cycles and the driver
 run for 80. With 150 and 60 cycles the agreement moved by 0.03 dB at most at every corner (0.077,
 0.115, 0.081, 0.235 and 0.184 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 0.091,
-0.127, 0.111, 0.234 and 0.195 dB in the sign-off run before; signoff sim model on changed copies),
+0.127, 0.111, 0.234 and 0.195 dB in the .ci/run of bd7cdc4; signoff sim model on changed copies),
 the mirror fault still read 0.79 dB at ss_cold, and a run at tt took about 200 s.
 
 **The mirror slip moved P1dB the other way.** By hand a two-finger reference (K = 72) was expected
-to lower P1dB by 1.2 to 1.7 dB at the slow corners. In the sign-off run of the planted fault it
+to lower P1dB by 1.2 to 1.7 dB at the slow corners. In the .ci/run of a79cb39 the planted fault
 raised the transistors' P1dB at ss_cold from 9.80 to 10.77 dBm, because at half the idle current
 the small-signal gain falls by about 4.3 dB and the stage then compresses later against it. The
 model stayed at 9.97 dBm, so the row failed there by 0.79 dB. At tt, ss_hot, ff_cold and ff_hot the

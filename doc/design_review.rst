@@ -255,4 +255,4 @@ row is run at each corner it names; figures for each row are in the datasheet.
        interpolated across 15.5 dB, and two curves 0.2 dB apart could read 0.8 dB apart.
      - The bench now runs the power bench's own sweep (-13 and -10 dBm, then 1.5 dB steps up to
        -1 dBm), and it refuses a compression bracket wider than 1.5 dB.
-     - test_model_bench (a wide bracket fails); model bench at every corner.
+     - tests/test_model_fit.py (a wide bracket fails); model bench at every corner.

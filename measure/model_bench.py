@@ -194,6 +194,7 @@ class Bench:
 
     def transistor_sweep(self):
         """The power bench's sweep, which stops at the step where the amplifier has compressed."""
+        # signoff fills in $ROOT only in the decks that it writes, so a copy is made here
         sweep_body = self.folder / "power_sweep.inc"
         sweep_body.write_text((ROOT / "benches/sweep.inc").read_text().replace("$ROOT", str(ROOT)))
         body = self.folder / "sweep.inc"
