@@ -6,7 +6,7 @@ PYTHON ?= python3
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: test pytest signoff pending sim step-compare clean
+.PHONY: test pytest signoff release pending sim step-compare clean
 
 test: pytest layout signoff pending
 
@@ -18,6 +18,13 @@ signoff:
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \
+	done
+
+# the release bars on every configuration
+release: layout
+	@set -e; for config in $(CONFIGS); do \
+		echo "== signoff run $$config --release"; \
+		signoff run $$config --release; \
 	done
 
 pending:

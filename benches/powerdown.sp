@@ -19,12 +19,16 @@ vshape shape 0 pwl(0 0 {edge} 1 1400n 1 {1400n+edge} 0)
 .include sweep.inc
 
 .control
+* the header's gate and the driver rail show why a regression leaks
+save xdut.hg
 tran 10.24590164p 1800n 0 10.24590164p
 .include stress.inc
 
 * drive check before the edge, current over the last 100 cycles with and without drive
 let idd = -i(vdd)
 let iddl = -i(vl)
+let hg = v(xdut.hg)
+let vdrv = v(xdut.vdrv)
 set run_plot = $curplot
 
 setplot new
@@ -40,7 +44,9 @@ setscale time
 let src = interpolate({$run_plot}.src_open)
 let idd = interpolate({$run_plot}.idd)
 let iddl = interpolate({$run_plot}.iddl)
-wrdata current.txt src idd iddl
+let hg = interpolate({$run_plot}.hg)
+let vdrv = interpolate({$run_plot}.vdrv)
+wrdata current.txt src idd iddl hg vdrv
 
 setplot new
 compose time start=1758.9n stop=1800n step=10.24590164p
@@ -48,6 +54,8 @@ setscale time
 let src = interpolate({$run_plot}.src_open)
 let idd = interpolate({$run_plot}.idd)
 let iddl = interpolate({$run_plot}.iddl)
-wrdata current.txt src idd iddl
+let hg = interpolate({$run_plot}.hg)
+let vdrv = interpolate({$run_plot}.vdrv)
+wrdata current.txt src idd iddl hg vdrv
 unset appendwrite
 .endc

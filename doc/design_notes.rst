@@ -456,13 +456,79 @@ threshold, so the string from vdrv conducted. A switch now opens it, gated by th
 the comparator saw no string current while the PTAT copy was still alive, and pulled hg to vss for
 a few tens of ns. The switch now follows the switched rail, which falls with the PTAT current.
 
-**Power-down current of 41 uA at ff_hot with the drive on (open).** The powerdown bench read
-40.8 uA in a scratch run and 40.9 uA in the sign-off run, against 10.8 uA in the first cut; vddl
-delivers 33.4 uA of it with the drive on and 10.5 uA with it off. The comparator's PMOS mirror
-was moved from the switched rail to vddl, so hg pulled up to vddl cannot forward-bias its well,
-and its NMOS copy now shares the string's switch, but the sign-off run of that change still read
-40.9 uA. A 3 Mohm pull-down that held hg at 0.9 vddl was tried and removed; neither run isolated
-its effect. The cause is not yet found, and the row stands in signoff/pending.
+**Power-down current of 41 uA at ff_hot with the drive on.** The powerdown bench read 40.9 uA 1 us
+after the edge (33.4 uA of it from vddl) against 10.8 uA in the first cut, while the model bench's
+run that starts in power-down read about 13 uA. A scratch copy of the powerdown run at ff_hot with
+the same drive and node dumps showed the path. XNS, the comparator's 120 um pull-down, still
+leaked about 1.3 uA with nb1 at vss, so hg settled near 0.97 V against XRH's 300 kohm and the 400
+um header kept 0.35 V of gate drive. vdrv came back up to 1.318 V, while the inverter's PMOS, whose
+gate follows vbp through 234 kohm and XCP, stayed on for over 1 us and carried the current into
+XMN. Two earlier attempts (moving the comparator's mirror to vddl, a 3 Mohm pull-down on hg) did
+not touch that path. XNW now cuts XNS's source with the switched rail, XHU pulls hg to vddl, and
+XVS ties vbp to vdrv, all three gated by the switched rail. In the same scratch run hg reached
+1.319 V 50 ns after the edge and the current 1 us after it fell to 12.4 uA (7.6 uA from vdd, 4.8
+uA from vddl). The powerdown bench now prints hg and vdrv over its window (hg_v, vdrv_v), so a
+later regression shows its cause.
+
+.. list-table:: signoff sim powerdown at the five corners, no mismatch, currents in uA 1 us after the
+   edge and voltages in V (pa_stack extracted before the body capacitors were dropped, other
+   blocks schematic)
+   :header-rows: 1
+
+   * - Corner and rails
+     - idd_ua (drive on)
+     - idd_off_ua
+     - hg_v
+     - vdrv_v
+     - vstress_v
+   * - tt, own rails
+     - 8.0
+     - 7.3
+     - 1.200
+     - 0.697
+     - 1.085
+   * - ss_cold, own rails
+     - 6.6
+     - 5.9
+     - 1.080
+     - 0.492
+     - 1.083
+   * - ss_hot, own rails
+     - 6.5
+     - 5.9
+     - 1.080
+     - 0.572
+     - 1.076
+   * - ff_cold (1.98/1.32 V)
+     - 9.4
+     - 8.8
+     - 1.320
+     - 0.825
+     - 1.174
+   * - ff_hot (1.98/1.32 V)
+     - 12.4
+     - 11.6
+     - 1.320
+     - 0.879
+     - 1.202
+   * - tt at 1.98/1.32 V
+     - 8.9
+     - 8.1
+     - 1.320
+     - 0.803
+     - 1.177
+   * - ss_cold at 1.98/1.32 V
+     - 8.9
+     - 7.7
+     - 1.320
+     - 0.700
+     - 1.264
+   * - ss_hot at 1.98/1.32 V
+     - 8.5
+     - 7.6
+     - 1.320
+     - 0.777
+     - 1.183
 
 **Start-up of 3.7 us at ss_cold.** A 2 Mohm start-up resistor charged the beta multiplier's
 large gates too slowly. A start-up device now pulls the PMOS diode down while the PTAT gate is
@@ -491,10 +557,24 @@ whose ports differed from the schematic's, so with g2 shorted to g3 the build fa
 fault counted as no catch. It now writes such a netlist with the ports it found and leaves the
 verdict to LVS.
 
+**Every operating point on the extracted core came from ngspice's transient fallback.** ngspice
+found the DC matrix singular at a_13880_1290# and a_13880_2560#, two nets with capacitors alone,
+and gmin and source stepping both failed. The two nets are the bodies of the gate stoppers R2 and
+R3 (the unsalicided poly between their contact heads, 10 by 0.8 um). The kit's Magic rules give a
+resistor body wiring capacitance to the substrate, the gate bus and the pad above it, but extract
+the body as a node of its own that neither terminal reaches. No drawn shape can be connected or
+removed, so the layout script drops the capacitors of every rppd body from the extracted netlist
+(11 capacitors, about 3.2 fF in all). The rppd model already carries the body's capacitance to the
+substrate, and the rest is under 0.5 fF across a 28 ohm resistor. signoff run of
+signoff/pa_stack.toml still ended SIGNOFF PASS (DRC clean, LVS matched, the layout fault caught),
+swing_ratio moved from 1.0764 to 1.0758 at tt and the wiring capacitance from 575 to 572 fF, and
+the sparam run at tt converged by gmin stepping with gain, K and delta unchanged to three digits
+(18.478 dB, 21.59, 0.980).
+
 **Magic writes rppd without EXTBlock.** The layout script has KLayout add layer 111/0 over each
 resistor body before the GDS is written.
 
-**The kit's cap_cmim generator stops a side at 30 um.** C2 is 58 um square, well inside the kit's
+**The kit's cap_cmim generator stops a side at 30 um.** C2 is 63 um square, well inside the kit's
 MIM rules, so the script passes wmax and lmax.
 
 Real-number model

@@ -6,7 +6,8 @@ the plan and worked each case by hand. A second review of the plan added three m
 S3). The first cut was then read and run again at ss_hot and tt (D1 to D5), and the regulated
 driver rail that answered D1 and D2 was reviewed by hand arithmetic alone before it was committed
 (V1 to V6). The real-number model's plan was reviewed the same way before the model was written
-(M1 to M5). This table keeps each finding that held, how the design now answers it, and the
+(M1 to M5). The signed-off design was then run again on a clean clone and at ff_hot with ammeters
+in a scratch copy (P1 and P2). This table keeps each finding that held, how the design now answers it, and the
 testbench or test that covers it. "signoff run" means the whole sign-off of signoff/appian.toml, where every
 row is run at each corner it names; figures for each row are in the datasheet.
 
@@ -256,3 +257,24 @@ row is run at each corner it names; figures for each row are in the datasheet.
      - The bench now runs the power bench's own sweep (-13 and -10 dBm, then 1.5 dB steps up to
        -1 dBm), and it refuses a compression bracket wider than 1.5 dB.
      - tests/test_model_fit.py (a wide bracket fails); model bench at every corner.
+   * - P1
+     - critical
+     - powerdown at ff_hot read 40.9 uA 1 us after the edge (limit 20). XNS leaked 1.3 uA with
+       nb1 at vss against XRH's 300 kohm, so hg settled near 0.97 V with vddl at 1.32 V, the 400
+       um header passed 31 uA into vdrv at 1.4 us, and the inverter's PMOS, whose gate follows vbp
+       over several hundred ns, conducted into XMN.
+     - XNW cuts XNS's source with the switched rail, XHU pulls hg to vddl and XVS ties vbp to
+       vdrv, each gated by the switched rail, so no bias has to decay. hg reaches vddl about 50 ns
+       after the edge, and ff_hot reads 12.4 uA.
+     - powerdown at every corner, which prints hg_v and vdrv_v (row powerdown_current at ff_hot,
+       stress_powerdown everywhere).
+   * - P2
+     - major
+     - Every testbench on the extracted core: a singular matrix at a_13880_1290# and
+       a_13880_2560#, nets with capacitors alone, so gmin and source stepping failed and the
+       operating point came from ngspice's transient fallback.
+     - The two nets are the rppd bodies of the gate stoppers, which the kit's Magic rules give
+       capacitance without a terminal. The layout script drops those capacitors, which the rppd
+       model already accounts for.
+     - No transient-fallback note in the CI run; signoff/pa_stack.toml still passes DRC, LVS and
+       its layout fault.

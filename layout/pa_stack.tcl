@@ -154,6 +154,19 @@ if {[lsort $found] ne [lsort $ports]} {
 }
 set text [string map [list $line ".subckt pa_stack $ports"] $text]
 
+# rppd bodies
+# The kit's Magic rules give each rppd body wiring caps, but the body is a node of its own that no
+# terminal reaches, and ngspice finds the operating point singular there. The caps are dropped,
+# because the rppd model carries the body's capacitance itself.
+set ext [open build/pa_stack_flat.ext]
+set bodies [regexp -all -inline -line {^device rsubckt rppd [^"]*"[^"]*" "([^"]*)"} [read $ext]]
+close $ext
+set lines [split $text \n]
+foreach {- body} $bodies {
+    set lines [lsearch -all -inline -not -glob $lines "C* $body *"]
+}
+set text [join $lines \n]
+
 # the kit's estimate of the wiring caps is off, as in signoff's own extraction
 regsub -all -line {^(X\S+ .* sg13_lv_nmos .*)$} $text {\1 pre_layout=0} text
 set netlist [open build/pa_stack_extracted.spice w]

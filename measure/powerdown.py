@@ -5,12 +5,14 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import stress
 import sweep
 import waves
 from waves import MeasureError
 
-CURRENT_COLUMNS = ("time", "src", "idd", "iddl")
+CURRENT_COLUMNS = ("time", "src", "idd", "iddl", "hg", "vdrv")
 
 
 def whole_cycles(time):
@@ -43,6 +45,8 @@ def measure(folder=None):
         raise MeasureError("the drive is still on in the undriven window")
     figures["idd_ua"] = rail_current_ua(driven)
     figures["idd_off_ua"] = rail_current_ua(undriven)
+    figures["hg_v"] = float(np.mean(driven["hg"]))
+    figures["vdrv_v"] = float(np.mean(driven["vdrv"]))
     return figures
 
 

@@ -42,8 +42,11 @@ XCL g1 pd_rc vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 * It sits on the driver rail itself, so XMP's |Vgs| tracks it whatever the regulator does.
 * the driver's PMOS copies this device by width ratio, so its size is fixed by the interface
 XBD vbp vbp vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
-* 234 kohm typ, 208 kohm at bcs: takes vbp to vddl in power-down
+* 234 kohm typ, 208 kohm at bcs: takes about 2.5 uA of the copy's current off the diode
 XRU vddl vbp vss rppd w=0.5u l=460u b=0
+* In power-down XVS ties vbp to vdrv within about 100 ns, so the inverter's PMOS is off at once.
+* vbp left to XRU took over 1 us, and XMP kept the rail conducting into XMN meanwhile.
+XVS vbp vddl_sw vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
 
 * copy of the bench current
 * hv cascode gated by the switched rail. In power-down it holds the whole rail off
@@ -95,7 +98,14 @@ XSS sx vddl_sw vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 XMX px x sx vss sg13_lv_nmos w=8u l=0.13u ng=4
 XPD px px vddl vddl sg13_lv_pmos w=10u l=2u ng=1
 XPO hg px vddl vddl sg13_lv_pmos w=10u l=2u ng=1
-XNS hg nb1 vss vss sg13_lv_nmos w=120u l=3u ng=12
+XNS hg nb1 nsw vss sg13_lv_nmos w=120u l=3u ng=12
+
+* header off in power-down
+* XNS still leaks about 1.3 uA at ff_hot with nb1 at vss, which held hg near 0.97 V against XRH
+* and left the header passing tens of uA. XNW cuts its source with the switched rail, and XHU
+* pulls hg to vddl within about 50 ns of the edge.
+XNW nsw vddl_sw vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+XHU hg vddl_sw vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
 
 * estimated wire loads, removed once the block is drawn
 XWG g1 vss cparasitic c=20f

@@ -27,7 +27,7 @@ XRP vbp inp vss rppd w=0.5u l=38u b=0
 XMH vdrv hgate vddl vddl sg13_lv_pmos w=400u l=0.13u ng=80
 * 1 kohm, the known element at which the loop bench cuts the rail loop
 XRG2 hg hgate vss rppd w=0.5u l=2u b=0
-* 300 kohm to pd: the header is on until the bias is up, and off within about 0.2 us of power-down
+* 300 kohm to pd: the header is on until the bias is up. In power-down pa_bias pulls hg to vddl.
 XRH hg pd vss rppd w=0.5u l=580u b=0
 
 * 20 pF holds vdrv through the RF cycle
