@@ -464,11 +464,21 @@ leaked about 1.3 uA with nb1 at vss, so hg settled near 0.97 V against XRH's 300
 um header kept 0.35 V of gate drive. vdrv came back up to 1.318 V, while the inverter's PMOS, whose
 gate follows vbp through 234 kohm and XCP, stayed on for over 1 us and carried the current into
 XMN. Two earlier attempts (moving the comparator's mirror to vddl, a 3 Mohm pull-down on hg) did
-not touch that path. XNW now cuts XNS's source with the switched rail, XHU pulls hg to vddl, and
-XVS ties vbp to vdrv, all three gated by the switched rail. In the same scratch run hg reached
-1.319 V 50 ns after the edge and the current 1 us after it fell to 12.4 uA (7.6 uA from vdd, 4.8
-uA from vddl). The powerdown bench now prints hg and vdrv over its window (hg_v, vdrv_v), so a
-later regression shows its cause.
+not touch that path. XNW now cuts XNS off hg, XHU pulls hg to vddl, and XVS ties vbp to vdrv,
+all three gated by the switched rail. In the same scratch run hg reached 1.316 V 50 ns after the
+edge and the current 1 us after it fell to 12.6 uA (7.6 uA from vdd, 5.0 uA from vddl). The
+powerdown bench now prints hg and vdrv over its window (hg_v, vdrv_v), so a later regression
+shows its cause.
+
+**The first power-down switch cost 0.14 to 0.38 dB of P1dB.** XNW first sat under XNS's source,
+10 um wide. A whole sign-off run of that version (signoff run signoff/appian.toml, -j 5) met every
+row, but P1dB fell from 12.11 to 11.97 dBm at tt and from 12.60 to 12.23 dBm at ff_cold, and
+efficiency at tt from 33.5 to 32.9%. Operating points of scratch copies, each without one of the
+three new devices, put all of it on XNW: XNS runs in weak inversion (nb1 near 0.21 V), so the 1.4
+mV under its source took about 4% off its current and the regulator settled 23 mV lower (vdrv
+1.016 V against 1.039 V at tt). On XNS's drain side and 80 um wide, XNW leaves vdrv within 0.7 mV
+at tt and 1.4 mV at ff_cold, and sparam, loop, startup and function at the five corners gave the
+earlier figures again (gain 18.47, 17.60, 16.64, 19.18 and 19.33 dB, signoff sim, no mismatch).
 
 .. list-table:: signoff sim powerdown at the five corners, no mismatch, currents in uA 1 us after the
    edge and voltages in V (pa_stack extracted before the body capacitors were dropped, other

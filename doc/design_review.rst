@@ -263,7 +263,7 @@ row is run at each corner it names; figures for each row are in the datasheet.
        nb1 at vss against XRH's 300 kohm, so hg settled near 0.97 V with vddl at 1.32 V, the 400
        um header passed 31 uA into vdrv at 1.4 us, and the inverter's PMOS, whose gate follows vbp
        over several hundred ns, conducted into XMN.
-     - XNW cuts XNS's source with the switched rail, XHU pulls hg to vddl and XVS ties vbp to
+     - XNW cuts XNS off hg, XHU pulls hg to vddl and XVS ties vbp to
        vdrv, each gated by the switched rail, so no bias has to decay. hg reaches vddl about 50 ns
        after the edge, and ff_hot reads 12.4 uA.
      - powerdown at every corner, which prints hg_v and vdrv_v (row powerdown_current at ff_hot,

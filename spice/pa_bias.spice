@@ -98,13 +98,15 @@ XSS sx vddl_sw vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 XMX px x sx vss sg13_lv_nmos w=8u l=0.13u ng=4
 XPD px px vddl vddl sg13_lv_pmos w=10u l=2u ng=1
 XPO hg px vddl vddl sg13_lv_pmos w=10u l=2u ng=1
-XNS hg nb1 nsw vss sg13_lv_nmos w=120u l=3u ng=12
+XNS ns nb1 vss vss sg13_lv_nmos w=120u l=3u ng=12
 
 * header off in power-down
 * XNS still leaks about 1.3 uA at ff_hot with nb1 at vss, which held hg near 0.97 V against XRH
-* and left the header passing tens of uA. XNW cuts its source with the switched rail, and XHU
-* pulls hg to vddl within about 50 ns of the edge.
-XNW nsw vddl_sw vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+* and left the header passing tens of uA. XNW cuts it off hg with the switched rail, and XHU
+* pulls hg to vddl within about 50 ns of the edge. XNW sits on the drain side and is wide
+* because XNS runs in weak inversion: 1.4 mV under its source cost 4% of its current and 23 mV
+* of vdrv. At 80 um vdrv moves by under 1.5 mV.
+XNW hg vddl_sw ns vss sg13_lv_nmos w=80u l=0.13u ng=16
 XHU hg vddl_sw vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
 
 * estimated wire loads, removed once the block is drawn
