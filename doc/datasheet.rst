@@ -14,7 +14,7 @@ stack's voltage divided.
 
            vddl                                                  vdd (1.62 to 1.98 V)
              |                                                     |          |
-      +------+----------+                                    [pa_ladder]  [choke 2.2 nH, Q=10]
+      +------+----------+                                    [pa_ladder]  [choke 3.4 nH, Q=10]
       |  pa_driver      |                                     g3   g2         |
    rfin-|C|-inverter-|Cc|---+                                 |    |          |
       |  Rf, keeper     |   |      +------- pa_stack ---------+----+--------drain--[output match]--50 ohm
@@ -63,8 +63,9 @@ Pins
      - ground
      - ground and substrate
 
-The choke (2.2 nH), the output match and the input match are lumped models with Q = 10 at
-2.44 GHz. They are testbench fixtures in spice/pa_match_out.spice and spice/pa_match_in.spice and
+The choke (3.4 nH), the output match with its two second-harmonic traps and the input match are
+lumped models with Q = 10, taken at 2.44 GHz except for the trap elements, whose Q is taken at
+4.88 GHz. They are testbench fixtures in spice/pa_match_out.spice and spice/pa_match_in.spice and
 are not part of the IP, but every figure below includes their loss.
 
 Absolute maximum ratings

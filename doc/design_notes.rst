@@ -23,6 +23,99 @@ harmonic sees a high impedance, so M3's peak Vds was 0.28 V above its quiescent 
 the output match, with the choke cut to 2.2 nH to resonate it, brought M3's peak to 1.15 V for
 0.2 dB less output power.
 
+Output match and the second harmonic
+------------------------------------
+
+The stretch rows harmonic2 (-30 dBc) and efficiency_typical (35%) were missed with the first
+match, at -15.0 dBc (ss_hot) and 33.5% (tt). The output match in spice/pa_match_out.spice now
+has a series LC trap near 4.9 GHz from the drain to vss and another from the load to vss. At
+2.44 GHz both look capacitive and take the place of the drain and load shunt capacitance. Every
+element has Q = 10 as a series resistance. For the four trap elements the Q is taken at 4.88 GHz,
+where they work, and for every other element at 2.44 GHz as before. Three attempts were made and
+the third was kept. Each was judged in signoff sim power, sparam and loop (pa_stack extracted,
+other blocks schematic, no mismatch), and screened first in scratch copies of the power deck.
+
+**The old match raised H2 on its way to the load.** Near P1dB at tt the drain carried 0.154 V of
+second harmonic against 1.196 V of fundamental (-17.8 dBc), while the load saw -15.6 dBc. An AC run
+of the match alone (scratch) showed why. At 4.88 GHz the choke and the 0.5 pF drain shunt are
+close to their parallel resonance (4.80 GHz), and the series L with the load's shunt C close to
+their series resonance (5.08 GHz), so the harmonic current flowed into the load. The drain saw
+15.4+j4.2 ohm there.
+
+**Attempt 1: traps at the drain and the load, load line kept.** The 2.2 nH choke stayed, a drain
+trap (1.985 nH, 0.555 pF) was added with CD at 0.771 pF, and the load's shunt C became a trap
+(1.931 nH, 0.46 pF), with LS at 1.64 nH and the 10 pF DC block. H2 fell to -32.2 dBc, but the trap
+losses took P1dB at ss_hot to 9.16 dBm, under the 9.31 dBm of the old match.
+
+**Attempt 2: 3.0 nH choke and a load line about 13% higher.** A larger choke circulates less RF
+current, and a smaller shunt C at the load raises the load line (CD 0.558 pF, traps 2.554 nH with
+0.423 pF and 3.263 nH with 0.315 pF, LS 1.876 nH, 0.15 pF at the load). In scratch scans each ohm
+of load line added 0.033 dB of P1dB at ss_hot and about 19 mV on M3 at ss_cold with 1.98 V. Every
+binding row held its budget at the five corners, but efficiency at tt stayed at 34.0%.
+
+**Attempt 3: 100 pF DC block and 3.4 nH choke (kept).** The 10 pF block and the extra LS that
+cancelled its reactance cost about 2.5 points of the match's efficiency in a linear model. With a
+100 pF block LS shrinks to 1.52 nH. The traps (2.853 nH with 0.366 pF at the drain, 2.456 nH with
+0.427 pF at the load, no separate C at the load) hold attempt 2's drain impedances. With the
+3.0 nH choke M3 at ss_cold and 1.98 V reached 1.283 V (scratch). The 3.4 nH choke's 5.2 ohm drops
+the drain about 45 mV further at P1dB and took M3 to 1.247 V.
+
+.. list-table:: signoff sim power and sparam, --samples 0, pa_stack extracted. vstress_v runs at
+   1.98 V and 1.32 V. The old match's figures are those of the same runs before any change.
+   :header-rows: 1
+
+   * - Match
+     - p1db_dbm tt / ss_hot
+     - eff_pct tt / ss_hot
+     - h2_dbc tt / ss_hot
+     - ptotal_mw tt
+     - vstress_v tt / ss_hot
+     - gain_db tt / ss_hot
+   * - old
+     - 12.11 / 9.31
+     - 33.50 / 26.52
+     - -15.74 / -14.96
+     - 53.23
+     - 1.185 / 1.182
+     - 18.48 / 16.64
+   * - attempt 1
+     - 11.94 / 9.16
+     - 32.38 / 25.69
+     - -32.18 / -31.50
+     - 52.94
+     - 1.207 / 1.227
+     - 18.36 / 16.52
+   * - attempt 2
+     - 11.93 / 9.34
+     - 34.02 / 27.66
+     - -32.30 / -31.35
+     - 50.58
+     - 1.220 / 1.208
+     - 18.84 / 17.00
+   * - attempt 3
+     - 12.05 / 9.49
+     - 35.20 / 28.73
+     - -32.40 / -31.42
+     - 50.30
+     - 1.222 / 1.192
+     - 19.03 / 17.19
+
+At the other corners attempt 3 gave P1dB of 9.91, 12.56 and 12.73 dBm (ss_cold, ff_cold,
+ff_hot), stress up to 1.2475 V (M2 at ff_hot), gain of at least 17.19 dB, K of at least 19.26,
+|Delta| of at most 0.751 and a loop margin of at least 0.847. These runs had the power-down
+circuit of the first cut, and the final figures are in the README.
+
+The two rows stay close to their limits, and the Q convention decides them. With the trap
+elements' Q taken at 2.44 GHz (22.2 and 19.0 ohm of trap resistance instead of 17.7 and 15.2 ohm),
+attempt 3 gave 34.1% at tt and -29.5 and -28.6 dBc at tt and ss_hot, so both rows would be missed
+(signoff sim power at tt and ss_hot, scratch copy). A deeper notch needs traps of lower
+reactance, which load the fundamental harder, and in the linear model each further 3 dB of notch
+cost about 3 points of the match's efficiency. The efficiency is limited by the match's own loss
+(it delivers about 77% of the drain's fundamental power, the choke taking 7.2%, LS 4.7%, the traps
+8% and CD 2.9%) and by the load line, which M3 at ss_cold with 1.98 V caps. Part of M3's margin
+comes from the choke's DC drop, which exists because the fixture gives the choke its RF
+resistance at DC as well.
+
 Bias
 ----
 

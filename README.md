@@ -13,7 +13,7 @@ keeps the off stack's voltage divided.
 ```
         vddl                                                  vdd (1.62 to 1.98 V)
           |                                                     |          |
-   +------+----------+                                    [pa_ladder]  [choke 2.2 nH, Q=10]
+   +------+----------+                                    [pa_ladder]  [choke 3.4 nH, Q=10]
    |  pa_driver      |                                     g3   g2         |
 rfin-|C|-inverter-|Cc|---+                                 |    |          |
    |  Rf, keeper     |   |      +------- pa_stack ---------+----+--------drain--[output match]--50 ohm
@@ -85,9 +85,11 @@ power-down rather than the steady state, but the cause has not been traced.
 | pd | input | power-down at vddl logic levels, high is off |
 | vss | ground | ground and substrate |
 
-The choke, the output match (with a 0.5 pF shunt at the drain) and the input match are lumped
-models with Q = 10 at 2.44 GHz, in spice/pa_match_out.spice and spice/pa_match_in.spice. They are
-testbench fixtures and not part of the IP.
+The choke (3.4 nH), the output match and the input match are lumped models with Q = 10, in
+spice/pa_match_out.spice and spice/pa_match_in.spice. The output match has a 0.51 pF shunt at the
+drain and series LC traps near 4.9 GHz at the drain and at the load, and the Q of the trap
+elements is taken at 4.88 GHz, that of every other element at 2.44 GHz. They are testbench
+fixtures and not part of the IP.
 
 ## Setting up and testing
 
