@@ -14,11 +14,21 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; SIGNOFF OPEN or PASS is the only green
+# The configurations run side by side, because the drawn core's few runs fit in the cores that
+# the whole amplifier's faults leave idle. Each one's output is printed when it ends.
 signoff:
-	@set -e; for config in $(CONFIGS); do \
+	@mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/$$name.signoff.txt 2>&1 & echo $$! > build/$$name.signoff.pid; \
+	done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		wait $$(cat build/$$name.signoff.pid) || status=1; \
 		echo "== signoff run $$config"; \
-		signoff run $$config; \
-	done
+		cat build/$$name.signoff.txt; \
+	done; \
+	exit $$status
 
 # the release bars on every configuration
 release: layout

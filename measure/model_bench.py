@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,10 @@ STACK_OVERDRIVE = (1.4, 2.0, 2.8)
 STACK_SOURCE_GAIN = 1.2
 STACK_CYCLES = 150
 STACK_SUPPLIES = (1.62, 1.98)
+
+# block runs at once; signoff runs the bench at every corner together in a fault's check, where
+# one deck after another left most cores idle
+SIMULATIONS = 4
 
 # power-down run
 POWERDOWN_LEVEL = -2.0
@@ -334,17 +339,24 @@ def measure():
     design = read_params(ROOT / "model/design.params")
     bench = Bench(folder, environment["HEADER"], environment["NETLIST"], vdd, vddl)
 
-    s21 = bench.ac()
-    driver_rows = bench.driver()
+    # the stack runs play back the driver run's g1, the other decks stand alone
     supplies = [vdd] + [rail for rail in STACK_SUPPLIES if abs(rail - vdd) > 0.01]
-    stack_runs = [(rail, bench.stack(driver_rows, rail, design)) for rail in supplies]
-    powerdown = bench.powerdown()
+    with ThreadPoolExecutor(max_workers=SIMULATIONS) as pool:
+        sweep_run = pool.submit(bench.transistor_sweep)
+        driver_run = pool.submit(bench.driver)
+        powerdown_run = pool.submit(bench.powerdown)
+        ac_run = pool.submit(bench.ac)
+        driver_rows = driver_run.result()
+        stack_runs = [(rail, pool.submit(bench.stack, driver_rows, rail, design)) for rail in supplies]
+        stack_runs = [(rail, run.result()) for rail, run in stack_runs]
+        s21, powerdown, steps = ac_run.result(), powerdown_run.result(), sweep_run.result()
+
     params, quality = fit(design, temp, vdd, vddl, s21, driver_rows, stack_runs, powerdown)
     params_path = folder / "appian_pa.params"
     write_params(params_path, params)
 
     model = p1db(run_model(folder, params_path, temp, vdd, vddl, SWEEP_LEVELS), "the model")
-    transistors = p1db(bench.transistor_sweep(), "the transistors")
+    transistors = p1db(steps, "the transistors")
     return {
         "model_p1db_dbm": model["p1db_dbm"],
         "transistor_p1db_dbm": transistors["p1db_dbm"],
