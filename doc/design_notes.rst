@@ -573,9 +573,79 @@ mV under its source took about 4% off its current and the regulator settled 23 m
 at tt and 1.4 mV at ff_cold, and sparam, loop, startup and function at the five corners gave the
 earlier figures again (gain 18.47, 17.60, 16.64, 19.18 and 19.33 dB, signoff sim, no mismatch).
 
-.. list-table:: signoff sim powerdown at the five corners, no mismatch, currents in uA 1 us after the
-   edge and voltages in V (pa_stack extracted before the body capacitors were dropped, other
-   blocks schematic)
+.. list-table:: signoff sim powerdown at the five corners on ea81a36, no mismatch, currents in uA
+   1 us after the edge and voltages in V over the same window (pa_stack extracted, other blocks
+   schematic)
+   :header-rows: 1
+
+   * - Corner and rails
+     - idd_ua (drive on)
+     - idd_off_ua
+     - hg_v
+     - vdrv_v
+     - vstress_v
+   * - tt, own rails
+     - 8.0
+     - 7.3
+     - 1.200
+     - 0.699
+     - 1.095
+   * - ss_cold, own rails
+     - 6.5
+     - 5.8
+     - 1.080
+     - 0.494
+     - 1.062
+   * - ss_hot, own rails
+     - 6.5
+     - 5.9
+     - 1.080
+     - 0.574
+     - 1.058
+   * - ff_cold (1.98/1.32 V)
+     - 9.4
+     - 8.8
+     - 1.320
+     - 0.825
+     - 1.229
+   * - ff_hot (1.98/1.32 V)
+     - 12.6
+     - 11.8
+     - 1.320
+     - 0.880
+     - 1.247
+   * - tt at 1.98/1.32 V
+     - 9.0
+     - 8.2
+     - 1.320
+     - 0.804
+     - 1.222
+   * - ss_cold at 1.98/1.32 V
+     - 8.9
+     - 7.7
+     - 1.320
+     - 0.701
+     - 1.248
+   * - ss_hot at 1.98/1.32 V
+     - 8.5
+     - 7.6
+     - 1.320
+     - 0.778
+     - 1.192
+
+**The first power-down switch cost 0.14 to 0.38 dB of P1dB.** XNW first sat under XNS's source,
+10 um wide. A whole sign-off run of that version (signoff run signoff/appian.toml, -j 5) met every
+row, but P1dB fell from 12.11 to 11.97 dBm at tt and from 12.60 to 12.23 dBm at ff_cold, and
+efficiency at tt from 33.5 to 32.9%. Operating points of scratch copies, each without one of the
+three new devices, put all of it on XNW: XNS runs in weak inversion (nb1 near 0.21 V), so the 1.4
+mV under its source took about 4% off its current and the regulator settled 23 mV lower (vdrv
+1.016 V against 1.039 V at tt). On XNS's drain side and 80 um wide, XNW leaves vdrv within 0.7 mV
+at tt and 1.4 mV at ff_cold, and sparam, loop, startup and function at the five corners gave the
+earlier figures again (gain 18.47, 17.60, 16.64, 19.18 and 19.33 dB, signoff sim, no mismatch).
+
+.. list-table:: signoff sim powerdown at the five corners on ea81a36, no mismatch, currents in uA
+   1 us after the edge and voltages in V over the same window (pa_stack extracted, other blocks
+   schematic)
    :header-rows: 1
 
    * - Corner and rails

@@ -171,6 +171,9 @@ row is run at each corner it names; figures for each row are in the datasheet.
        cycles, the sweep was made to stop at compression and the stress run to last 600 cycles,
        which halved a power run. With the model bench and its fault added, .ci/run took 30 min
        15 s to 31 min 47 s on 8 cores in three runs, so the aim is missed by up to 2 minutes.
+       With the power-down switches and the harmonic traps it took 35 min 16 s. The model bench
+       now runs its independent decks four at a time and the two configurations run side by side,
+       which brought it to 32 min 13 s, still over the aim.
      - the CI wall time recorded in the README; make step-compare.
    * - V1
      - critical
@@ -265,7 +268,7 @@ row is run at each corner it names; figures for each row are in the datasheet.
        over several hundred ns, conducted into XMN.
      - XNW cuts XNS off hg, XHU pulls hg to vddl and XVS ties vbp to
        vdrv, each gated by the switched rail, so no bias has to decay. hg reaches vddl about 50 ns
-       after the edge, and ff_hot reads 12.4 uA.
+       after the edge, and ff_hot reads 12.6 uA.
      - powerdown at every corner, which prints hg_v and vdrv_v (row powerdown_current at ff_hot,
        stress_powerdown everywhere).
    * - P2

@@ -103,7 +103,9 @@ fresh machine of this kind:
     make test
 
 `make test` runs the measurement scripts' tests (pytest), builds the stacked core's layout, then
-runs `signoff run` on every configuration in signoff/, whole, and prints signoff/pending. The
+runs `signoff run` on every configuration in signoff/, whole and side by side, prints each one's
+output as it ends, and prints signoff/pending. `make release` runs `signoff run --release` on
+every configuration, one after the other, which fails while any item is open. The
 core is simulated from its drawn layout, so `make layout` (Magic and KLayout) writes
 build/pa_stack.gds and build/pa_stack_extracted.spice before any sign-off run; the latter is
 Magic's extraction with each device's fingers merged into one instance. The tests also run the
@@ -119,19 +121,32 @@ benches against their earlier and longer step lengths (doc/step_compare.txt), `m
 runs each block's shortest testbench at the range crossings of crossings/appian.toml
 (doc/crossings.txt), and `make layout-png` redraws doc/pa_stack_layout.png.
 
-The run of .ci/run behind the Results took 30 minutes 15 seconds of wall time (1815 s) on this
-machine's 8 cores, against an aim of 30 minutes. One simulation of `make step-compare` ran beside
-it for about its first two minutes. The spec check of signoff/appian.toml took 1210 s and its
-planted faults 436 s, most of which is the mirror slip's five model runs, which signoff ran four
-at a time. signoff/pa_stack.toml's spec check took 144 s. Most of the CPU time is the 50 power
-runs (five corners, the same five with both rails at their maximum, and 40 mismatch samples) and
-the ten model runs. Two later runs of .ci/run on clean clones were green as well. Their changes after a79cb39 are
-the datasheet generator's refactoring, the datasheet and the step-length record. The run of
-0238cf7 took 1927 s, with an aborted run's eight simulations still ending beside it for its first
-20 s, and the run of 493d57c, with nothing else on the machine, took 1907 s (31 minutes 47
-seconds), so the aim is missed by about two minutes. Their figures differ from those above by
-0.007 at most (efficiency at ff_hot, 33.444 against 33.437%), although the netlists and benches
-are the same. The cause of that small spread was not looked into.
+The run of .ci/run behind the Results, on a clean clone of ea81a36 with an empty HOME and
+nothing else on the machine, took 1933 s (32 minutes 13 seconds) of wall time on 8 cores, so
+the 30-minute aim is missed by about 2 minutes. The spec check of signoff/appian.toml took
+1563 s and its planted faults 353 s, most of which is the mirror slip's five model runs, which
+signoff ran four at a time. signoff/pa_stack.toml ran beside it, and its spec check took 177 s.
+Each testbench's runs in the spec check of an earlier run of .ci/run, on a clean clone of
+83b4aa2 with the same circuits and benches, took the times below, read from the first and last
+file of each run folder. Each run is one ngspice thread and signoff ran eight at a time on 8
+cores, so these are close to CPU times.
+
+| Testbench | Runs | Time, all runs (s) | Each (s) |
+|---|---|---|---|
+| power | 50 | 7373 | 147 |
+| powerdown | 6 | 1796 | 299 |
+| model | 5 | 889 | 178 |
+| function | 5 | 412 | 82 |
+| startup | 5 | 29 | 6 |
+| loop | 5 | 4 | 1 |
+| sparam | 5 | 2 | 0.4 |
+
+That run took 2116 s (spec check 1395 s, faults 511 s, signoff/pa_stack.toml 182 s after it),
+with the model bench running its decks one after another and the configurations one after the
+other. The last run to end in the spec check is the powerdown run at ff_hot for the power-down
+current, which signoff starts after the mismatch samples and which takes about 300 s, so the
+spec check cannot end much before 1400 s on 8 cores. The earlier design, before the power-down
+switches and the harmonic traps, took 1815 to 1927 s in three runs of .ci/run.
 
 ## Files
 
