@@ -141,15 +141,16 @@ Operating conditions
 
 The corners are tt (1.8 V, 1.2 V, 27 C), ss_cold and ss_hot (ss devices, wcs passives, 1.62 V,
 1.08 V, -40 and 85 C) and ff_cold and ff_hot (ff devices, bcs passives, 1.98 V, 1.32 V, -40 and
-85 C). The operating drive of -5 dBm is 0.3 dB past the input P1dB at tt (-5.34 dBm) and 1.2 to
-1.7 dB past it at the slow corners, and the function rows judge the output there.
+85 C). The operating drive of -5 dBm is 1.0 dB past the input P1dB at tt (-5.96 dBm) and 1.6 to
+2.2 dB past it at the slow corners, and the function rows judge the output there.
 
 Electrical characteristics
 --------------------------
 
-The table below comes from ``signoff run signoff/appian.toml`` (and, for swing_ratio,
-``signoff run signoff/pa_stack.toml``) inside a run of .ci/run on a clean clone of commit a79cb39,
-and ``make plots`` wrote it from that run. Every figure was simulated with pa_stack from its drawn layout (Magic's
+The table below comes from ``make release``, which ran ``signoff run --release`` on
+signoff/appian.toml and then (for swing_ratio) on signoff/pa_stack.toml on a clean clone of commit
+ea81a36, right after a green run of .ci/run there. Both ended SIGNOFF PASS with signoff/pending
+empty, and ``make plots`` wrote the table from that run. Every figure was simulated with pa_stack from its drawn layout (Magic's
 capacitance extraction) and the other blocks from their schematics, except model_p1db, which
 compares the real-number model with those transistors. signoff labels the rows of
 signoff/appian.toml "schematic" because not every block there is extracted. Stretch rows gate
@@ -221,16 +222,18 @@ The agreement at each corner, from the model bench of the same sign-off run:
 Because the stack run is biased at the design's mirror ratio, a slipped mirror in the amplifier
 moves the transistors but not the model. The planted fault mirror_ratio_slip (a two-finger
 reference, so K = 72) is caught by this row at ss_cold. In the same sign-off run the transistors'
-P1dB rose to 10.77 dBm there while the model stayed at 9.97 dBm, 0.79 dB apart. At the other
-corners the two stayed 0.07 to 0.46 dB apart, because the stack saturates against the rail there
+P1dB rose to 10.91 dBm there while the model stayed at 10.13 dBm, 0.78 dB apart. At the other
+corners the two stayed 0.10 to 0.45 dB apart, because the stack saturates against the rail there
 whatever its bias.
 
 The model has known limits. The driver's saturation does not depend on vddl in the model,
 because the regulator holds vdrv, so a file fitted at 1.2 V does not follow the rail where the
 regulator drops out at a lower vddl. Each file is fitted at its own corner's vddl, so the sign-off
-comparison is not affected. The current terms are fitted through compression. The vdd current
-reads 0.5 to 1.15 mA high at -30 and -24 dBm and within 0.5 mA of the transistors from -8.5 dBm
-up to compression (tt, ss_cold and ff_hot in the .ci/run of 493d57c). A parameter file serves only its own corner and temperature.
+comparison is not affected. The current terms are fitted through compression. In the model
+bench of the same run the vdd current reads 0.40 to 1.03 mA high at -30 and -24 dBm, up to
+1.52 mA high at -13 and -10 dBm (ff_cold), and within 0.8 mA of the transistors from -8.5 dBm up
+to compression, at all five corners. A parameter file serves only its own corner and
+temperature.
 
 Typical curves
 --------------

@@ -1,5 +1,5 @@
-.. Written by doc/plots/make_plots.py from the sign-off run in build/signoff/appian.
-   The run folder records no commit. git rev-parse --short HEAD gave a79cb39 when this was written.
+.. Written by doc/plots/make_plots.py from the sign-off run of make release in a clean clone of
+   ea81a36 (its build/signoff/appian). HEAD here was 18c9dad, which changes only documents after it.
 
 .. list-table::
    :header-rows: 1
@@ -11,27 +11,27 @@
      - Difference (dB)
      - Worst stack fit error (dB)
    * - tt
-     - 12.19
-     - 12.11
-     - 0.08
-     - 0.24
+     - 12.16
+     - 12.04
+     - 0.12
+     - 0.22
    * - ss_cold
-     - 9.92
-     - 9.80
-     - 0.11
-     - 0.23
+     - 10.05
+     - 9.91
+     - 0.14
+     - 0.22
    * - ss_hot
-     - 9.39
-     - 9.31
-     - 0.08
-     - 0.21
+     - 9.62
+     - 9.48
+     - 0.13
+     - 0.20
    * - ff_cold
-     - 12.84
-     - 12.61
-     - 0.24
-     - 0.23
+     - 12.87
+     - 12.54
+     - 0.33
+     - 0.21
    * - ff_hot
-     - 13.01
-     - 12.83
-     - 0.19
-     - 0.19
+     - 12.95
+     - 12.72
+     - 0.23
+     - 0.18

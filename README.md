@@ -34,8 +34,9 @@ iref-|  pa_bias      |--Rb--+
 
 The datasheet, doc/datasheet.rst, holds every row with its least, greatest and typical value,
 the real-number model and the typical curves. The figures below come from the same run:
-`signoff run signoff/appian.toml` inside a run of .ci/run on a clean clone of commit a79cb39,
-on 8 cores. The source column says what was simulated. "Extracted" means pa_stack from its drawn
+`make release` (`signoff run --release` on signoff/appian.toml, then on signoff/pa_stack.toml) on
+a clean clone of commit ea81a36, on 8 cores, right after a green run of .ci/run on that clone.
+The source column says what was simulated. "Extracted" means pa_stack from its drawn
 layout (Magic's capacitance extraction, merged fingers) with the other blocks from their
 schematics; signoff's own table calls these rows "schematic" because not every block is
 extracted. The corners are tt (1.8 V, 1.2 V, 27 C), ss_cold and ss_hot (1.62 V, 1.08 V, -40 and
@@ -44,34 +45,42 @@ with both rails at their maximum (vdd 1.98 V, vddl 1.32 V).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output P1dB (dBm) | >= 9 | 12.11 | 9.80 | 9.31 | 12.61 | 12.83 | extracted | met |
-| Drain efficiency at P1dB (%) | >= 25 | 33.5 | 28.2 | 26.5 | 32.0 | 33.4 | extracted | met |
-| Drain efficiency at P1dB, typical, stretch (%) | >= 35 | 33.5 | | | | | extracted | missed, stretch |
-| Second harmonic at P1dB, stretch (dBc) | <= -30 | -15.7 | -15.5 | -15.0 | -16.3 | -15.2 | extracted | missed, stretch |
-| Total power at P1dB (mW) | <= 72 | 53.2 | | | | | extracted | met |
-| Peak device voltage, 3 dB past input P1dB, 1.98/1.32 V (V) | <= 1.32 | 1.185 | 1.270 | 1.182 | 1.188 | 1.214 | extracted | met |
-| The same in power-down, drive on (V) | <= 1.32 | 1.185 | 1.271 | 1.182 | 1.188 | 1.214 | extracted | met |
-| The same over 20 mismatch samples at each fast corner (V) | <= 1.32 | | | | 0.987 to 1.228 (all 40) | | extracted | met |
-| Transducer gain at 2.44 GHz (dB) | >= 12 | 18.5 | 17.6 | 16.6 | 19.2 | 19.3 | extracted | met |
-| Least Rollett K, 0.1 to 10 GHz | > 1 | 21.6 | 23.2 | 25.7 | 19.5 | 19.5 | extracted | met |
-| Largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.980 | 0.980 | 0.980 | 0.980 | 0.980 | extracted | met |
-| Loop modulus margin, least of driver and rail loops | >= 0.5 | 0.868 | 0.879 | 0.916 | 0.848 | 0.862 | extracted | met |
-| Idle output after enable, no input (dBm) | <= -50 | -167.7 | -161.5 | -155.0 | -145.7 | -153.5 | extracted | met |
-| Power-down current, both rails (uA) | <= 20 | | | | | 40.9 | extracted | open, in signoff/pending |
-| Output at the stated drive (-5 dBm), enabled from power-down (dBm) | >= 9 | 12.16 | 10.42 | 9.69 | 12.79 | 12.94 | extracted | met |
-| Start-up settling (ns) | <= 2000 | 1167 | 1321 | 1364 | 1046 | 1028 | extracted | met |
-| Model P1dB against the transistors (dB) | <= 0.5 | 0.08 | 0.11 | 0.08 | 0.24 | 0.19 | model against extracted | met |
-| Swing ratio at P1dB (signoff/pa_stack.toml) | <= 1.4 | 1.076 | | | | | extracted | met |
+| Output P1dB (dBm) | >= 9 | 12.04 | 9.91 | 9.48 | 12.54 | 12.72 | extracted | met |
+| Drain efficiency at P1dB (%) | >= 25 | 35.2 | 30.4 | 28.7 | 33.7 | 34.9 | extracted | met |
+| Drain efficiency at P1dB, typical, stretch (%) | >= 35 | 35.2 |  |  |  |  | extracted | met, stretch |
+| Second harmonic at P1dB, stretch (dBc) | <= -30 | -32.4 | -31.8 | -31.4 | -32.9 | -32.0 | extracted | met, stretch |
+| Total power at P1dB (mW) | <= 72 | 50.3 |  |  |  |  | extracted | met |
+| Peak device voltage, 3 dB past input P1dB, 1.98/1.32 V (V) | <= 1.32 | 1.222 | 1.247 | 1.192 | 1.229 | 1.247 | extracted | met |
+| The same in power-down, drive on (V) | <= 1.32 | 1.222 | 1.247 | 1.192 | 1.229 | 1.247 | extracted | met |
+| The same over 20 mismatch samples at each fast corner (V) | <= 1.32 | | | | 1.165 to 1.267 (all 40) | | extracted | met |
+| Transducer gain at 2.44 GHz (dB) | >= 12 | 19.0 | 18.2 | 17.2 | 19.7 | 19.9 | extracted | met |
+| Least Rollett K, 0.1 to 10 GHz | > 1 | 21.4 | 23.4 | 25.6 | 19.5 | 19.3 | extracted | met |
+| Largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.751 | 0.751 | 0.751 | 0.751 | 0.751 | extracted | met |
+| Loop modulus margin, least of driver and rail loops | >= 0.5 | 0.867 | 0.878 | 0.916 | 0.846 | 0.861 | extracted | met |
+| Idle output after enable, no input (dBm) | <= -50 | -127.4 | -118.4 | -136.8 | -126.5 | -125.4 | extracted | met |
+| Power-down current, both rails, 1 us after the edge (uA) | <= 20 |  |  |  |  | 12.6 | extracted | met |
+| Output at the stated drive (-5 dBm), enabled from power-down (dBm) | >= 9 | 12.28 | 10.66 | 9.99 | 12.98 | 13.03 | extracted | met |
+| Start-up settling (ns) | <= 2000 | 1164 | 1308 | 1369 | 1050 | 1031 | extracted | met |
+| Model P1dB against the transistors (dB) | <= 0.5 | 0.12 | 0.14 | 0.13 | 0.33 | 0.23 | model against extracted | met |
+| Swing ratio at P1dB (signoff/pa_stack.toml) | <= 1.4 | 1.132 | | | | | extracted | met |
 
-The model's own P1dB was 12.19, 9.92, 9.39, 12.84 and 13.01 dBm against the transistors' 12.11,
-9.80, 9.31, 12.61 and 12.83 dBm (doc/model_agreement.rst). The planted mirror slip was caught at
-ss_cold, where the two moved 0.79 dB apart. signoff/pa_stack.toml ended SIGNOFF PASS (DRC clean,
-LVS matched, the layout fault caught) and signoff/appian.toml SIGNOFF OPEN, with only the
-power-down current open. That row rose from 10.8 uA in the first cut to 40.9 uA with the
-regulated driver rail and stands in signoff/pending with its figures. The model bench's own
-power-down run, which starts in power-down instead of entering it 1 us before the reading, gave
-7.6 uA from vdd and 5.3 uA from vddl at ff_hot with the drive on. That points at the way into
-power-down rather than the steady state, but the cause has not been traced.
+The model's own P1dB was 12.16, 10.05, 9.62, 12.87 and 12.95 dBm against the transistors'
+12.04, 9.91, 9.48, 12.54 and 12.72 dBm (doc/model_agreement.rst). The planted mirror slip was caught at ss_cold, where the two moved
+0.78 dB apart, and the Cc slip by the gain row. signoff/appian.toml and
+signoff/pa_stack.toml both ended SIGNOFF PASS, with signoff/pending empty, and no testbench drew
+the transient-fallback note for its operating point. `make release` (`signoff run --release` on
+both configurations), the run behind the table, ended SIGNOFF PASS on both.
+
+The power-down current is read 1 us after pd rises with the stress drive still on. In power-down
+pa_bias now pulls the header's gate to vddl within about 50 ns, cuts the comparator's pull-down off
+it and ties vbp to vdrv, so the inverter's PMOS is off as well. The powerdown bench prints hg and
+vdrv over its window. At ff_hot it read 12.6 uA with the drive on (11.8 uA with it off),
+hg at 1.320 V and vdrv at 0.880 V. The figures at every corner are in doc/design_notes.rst.
+
+The output match now has second-harmonic traps at the drain and at the load, a 3.4 nH choke and a
+100 pF DC block, so both stretch rows are met. Their Q = 10 is taken at 4.88 GHz, where they work.
+With the trap Q taken at 2.44 GHz instead, efficiency at tt reads 34.1% and the second harmonic
+-29.5 dBc at tt, so both stretch rows would be missed (doc/design_notes.rst).
 
 ## Ports
 
