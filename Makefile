@@ -14,8 +14,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; SIGNOFF OPEN or PASS is the only green
-# The configurations run side by side, because the drawn core's few runs fit in the cores that
-# the whole amplifier's faults leave idle. Each one's output is printed when it ends.
+# The configurations run side by side, which shortens the whole sign-off on 8 cores, and each
+# one's output is printed when it ends.
 signoff:
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \

@@ -44,8 +44,8 @@ XCL g1 pd_rc vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XBD vbp vbp vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
 * 234 kohm typ, 208 kohm at bcs: takes about 2.5 uA of the copy's current off the diode
 XRU vddl vbp vss rppd w=0.5u l=460u b=0
-* In power-down XVS ties vbp to vdrv within about 100 ns, so the inverter's PMOS is off at once.
-* vbp left to XRU took over 1 us, and XMP kept the rail conducting into XMN meanwhile.
+* In power-down XVS ties vbp to vdrv, so the inverter's PMOS has under 0.1 V of gate drive 50 ns
+* after the edge. vbp left to XRU took over 1 us, and XMP kept the rail conducting into XMN.
 XVS vbp vddl_sw vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
 
 * copy of the bench current
