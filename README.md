@@ -65,11 +65,11 @@ with both rails at their maximum (vdd 1.98 V, vddl 1.32 V).
 | Swing ratio at P1dB (signoff/pa_stack.toml) | <= 1.4 | 1.132 | | | | | extracted | met |
 
 The model's own P1dB was 12.16, 10.05, 9.62, 12.87 and 12.95 dBm against the transistors'
-12.04, 9.91, 9.48, 12.54 and 12.72 dBm (doc/model_agreement.rst). The planted mirror slip was caught at ss_cold, where the two moved
-0.78 dB apart, and the Cc slip by the gain row. signoff/appian.toml and
-signoff/pa_stack.toml both ended SIGNOFF PASS, with signoff/pending empty, and no testbench drew
-the transient-fallback note for its operating point. `make release` (`signoff run --release` on
-both configurations), the run behind the table, ended SIGNOFF PASS on both.
+12.04, 9.91, 9.48, 12.54 and 12.72 dBm (doc/model_agreement.rst). The planted mirror slip was
+caught at ss_cold, where the two moved 0.78 dB apart, and the Cc slip by the gain row. In the
+.ci/run of ea81a36 and in the release run after it, signoff/appian.toml and signoff/pa_stack.toml
+both ended SIGNOFF PASS with signoff/pending empty, and no testbench drew the transient-fallback
+note for its operating point.
 
 The power-down current is read 1 us after pd rises with the stress drive still on. In power-down
 pa_bias now pulls the header's gate to vddl within about 50 ns, cuts the comparator's pull-down off
