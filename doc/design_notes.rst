@@ -551,10 +551,11 @@ a few tens of ns. The switch now follows the switched rail, which falls with the
 
 **Power-down current of 41 uA at ff_hot with the drive on.** The powerdown bench read 40.9 uA 1 us
 after the edge (33.4 uA of it from vddl) against 10.8 uA in the first cut, while the model bench's
-run that starts in power-down read about 13 uA. A scratch copy of the powerdown run at ff_hot with
-the same drive and node dumps showed the path. XNS, the comparator's 120 um pull-down, still
-leaked about 1.3 uA with nb1 at vss, so hg settled near 0.97 V against XRH's 300 kohm and the 400
-um header kept 0.35 V of gate drive. vdrv came back up to 1.318 V, while the inverter's PMOS, whose
+run that starts in power-down read about 13 uA. A review run at ff_hot with ammeters in a scratch
+copy found XNS, the comparator's 120 um pull-down, still leaking about 1.3 uA with nb1 at vss. A
+scratch copy of the powerdown run at the same drive, with node dumps, showed the rest of the path.
+hg settled near 0.97 V against XRH's 300 kohm, so the 400 um header kept 0.35 V of gate drive.
+vdrv came back up to 1.318 V, while the inverter's PMOS, whose
 gate follows vbp through 234 kohm and XCP, stayed on for over 1 us and carried the current into
 XMN. Two earlier attempts (moving the comparator's mirror to vddl, a 3 Mohm pull-down on hg) did
 not touch that path. XNW now cuts XNS off hg, XHU pulls hg to vddl, and XVS ties vbp to vdrv,
@@ -562,16 +563,6 @@ all three gated by the switched rail. In the same scratch run hg reached 1.316 V
 edge and the current 1 us after it fell to 12.6 uA (7.6 uA from vdd, 5.0 uA from vddl). The
 powerdown bench now prints hg and vdrv over its window (hg_v, vdrv_v), so a later regression
 shows its cause.
-
-**The first power-down switch cost 0.14 to 0.38 dB of P1dB.** XNW first sat under XNS's source,
-10 um wide. A whole sign-off run of that version (signoff run signoff/appian.toml, -j 5) met every
-row, but P1dB fell from 12.11 to 11.97 dBm at tt and from 12.60 to 12.23 dBm at ff_cold, and
-efficiency at tt from 33.5 to 32.9%. Operating points of scratch copies, each without one of the
-three new devices, put all of it on XNW: XNS runs in weak inversion (nb1 near 0.21 V), so the 1.4
-mV under its source took about 4% off its current and the regulator settled 23 mV lower (vdrv
-1.016 V against 1.039 V at tt). On XNS's drain side and 80 um wide, XNW leaves vdrv within 0.7 mV
-at tt and 1.4 mV at ff_cold, and sparam, loop, startup and function at the five corners gave the
-earlier figures again (gain 18.47, 17.60, 16.64, 19.18 and 19.33 dB, signoff sim, no mismatch).
 
 .. list-table:: signoff sim powerdown at the five corners on ea81a36, no mismatch, currents in uA
    1 us after the edge and voltages in V over the same window (pa_stack extracted, other blocks
@@ -642,66 +633,6 @@ mV under its source took about 4% off its current and the regulator settled 23 m
 1.016 V against 1.039 V at tt). On XNS's drain side and 80 um wide, XNW leaves vdrv within 0.7 mV
 at tt and 1.4 mV at ff_cold, and sparam, loop, startup and function at the five corners gave the
 earlier figures again (gain 18.47, 17.60, 16.64, 19.18 and 19.33 dB, signoff sim, no mismatch).
-
-.. list-table:: signoff sim powerdown at the five corners on ea81a36, no mismatch, currents in uA
-   1 us after the edge and voltages in V over the same window (pa_stack extracted, other blocks
-   schematic)
-   :header-rows: 1
-
-   * - Corner and rails
-     - idd_ua (drive on)
-     - idd_off_ua
-     - hg_v
-     - vdrv_v
-     - vstress_v
-   * - tt, own rails
-     - 8.0
-     - 7.3
-     - 1.200
-     - 0.697
-     - 1.085
-   * - ss_cold, own rails
-     - 6.6
-     - 5.9
-     - 1.080
-     - 0.492
-     - 1.083
-   * - ss_hot, own rails
-     - 6.5
-     - 5.9
-     - 1.080
-     - 0.572
-     - 1.076
-   * - ff_cold (1.98/1.32 V)
-     - 9.4
-     - 8.8
-     - 1.320
-     - 0.825
-     - 1.174
-   * - ff_hot (1.98/1.32 V)
-     - 12.4
-     - 11.6
-     - 1.320
-     - 0.879
-     - 1.202
-   * - tt at 1.98/1.32 V
-     - 8.9
-     - 8.1
-     - 1.320
-     - 0.803
-     - 1.177
-   * - ss_cold at 1.98/1.32 V
-     - 8.9
-     - 7.7
-     - 1.320
-     - 0.700
-     - 1.264
-   * - ss_hot at 1.98/1.32 V
-     - 8.5
-     - 7.6
-     - 1.320
-     - 0.777
-     - 1.183
 
 **Start-up of 3.7 us at ss_cold.** A 2 Mohm start-up resistor charged the beta multiplier's
 large gates too slowly. A start-up device now pulls the PMOS diode down while the PTAT gate is

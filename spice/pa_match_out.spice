@@ -1,4 +1,4 @@
-* pa_match_out: choke, H2 traps and output match, lumped, Q = 10 at 2.44 GHz (testbench fixture)
+* pa_match_out: choke, H2 traps and output match, lumped, Q = 10 at 2.44 GHz, traps at 4.88 GHz (testbench fixture)
 
 .subckt pa_match_out drain vdd out vss
 
