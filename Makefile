@@ -143,6 +143,25 @@ crossings: layout
 	@test ! -s build/crossings/drift || { echo "the design changed during the runs; run make crossings again" >&2; exit 1; }
 	@test ! -s build/crossings/failed || { echo "a run failed or a row missed at: $$(paste -sd ' ' build/crossings/failed)" >&2; exit 1; }
 
+# the power bench at the slow corners over mismatch, two seeds side by side; adds its section to
+# doc/mismatch.txt
+MISMATCH_SEEDS := 0 1
+MISMATCH_JOBS ?= 4
+MISMATCH_INPUTS := spice benches measure signoff layout
+
+.PHONY: mismatch
+mismatch: layout
+	rm -rf build/mismatch && mkdir -p build/mismatch
+	@for seed in $(MISMATCH_SEEDS); do \
+		signoff sim signoff/appian.toml power --corner ss_cold,ss_hot --at vdd=1.62 --at vddl=1.08 \
+			--samples 10 --seed $$seed -j $(MISMATCH_JOBS) --out build/mismatch/seed_$$seed \
+			> build/mismatch/seed_$$seed.txt 2>&1 & \
+	done; wait
+	@changed=$$(git status --porcelain -- $(MISMATCH_INPUTS) | awk '{print $$NF}' | paste -sd ' ' - | sed 's/ /, /g'); \
+	$(PYTHON) measure/mismatch.py --record doc/mismatch.txt \
+		--commit "$$(git rev-parse --short HEAD)$${changed:+ with uncommitted changes to $$changed}" \
+		$(foreach seed,$(MISMATCH_SEEDS),build/mismatch/seed_$(seed):$(seed))
+
 # stacked core from the kit's Magic generators, then its picture; the GDS stays in build/
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3

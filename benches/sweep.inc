@@ -45,12 +45,12 @@ brf src_open 0 V = (v(select)*v(env_sweep) + (1 - v(select))*v(env_stress)*v(sha
 rsrc src_open rfin 50
 
 .control
-shell rm -f sweep.txt sweep_state.raw stress.raw stress_drive.txt peaks.txt current.txt
+shell rm -f sweep.txt idle.txt sweep_state.raw stress.raw stress_drive.txt peaks.txt current.txt
 set wr_singlescale
 set wr_vecnames
 
 * nodes of the sweep readings and of the devices in stress.inc
-set bench_nodes = ( src_open out drain vdd vddl vdd#branch vl#branch )
+set bench_nodes = ( src_open out drain vdd vddl vdd#branch vl#branch vchoke#branch )
 set bench_nodes = ( $bench_nodes xdut.g1 xdut.xstack.d1 xdut.xstack.d2 xdut.xstack.g2i xdut.xstack.g3i )
 set bench_nodes = ( $bench_nodes xdut.xdriver.in xdut.xdriver.inp xdut.xdriver.out xdut.vdrv xdut.xdriver.hgate )
 
@@ -94,6 +94,16 @@ while step < sweep_steps
   let d2 = interpolate({$sweep_plot}.xdut.xstack.d2)
   let drain = interpolate({$sweep_plot}.drain)
   wrdata sweep.txt src out idd iddl vdd vddl d1 d2 drain
+
+  * driver rail and stack current at the first step, where the drive hardly moves them
+  let first_step = {$step_plot}.step eq 0
+  if first_step
+    let vdrv = interpolate({$sweep_plot}.xdut.vdrv)
+    let istack = interpolate({$sweep_plot}.vchoke#branch)
+    unset appendwrite
+    wrdata idle.txt vdrv istack
+    set appendwrite
+  end
 
   * a reference that disagrees, or a whole sweep without compression, leaves no state and fails the load
   shell python3 $ROOT/measure/sweep.py . $&sweep_steps

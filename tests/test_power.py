@@ -25,6 +25,13 @@ def write_power_run(bench, stress_dbm=-5.3, devices=DEVICES):
     bench.write("stress_drive.txt", {"time": time, "src": bench.sine(time, bench.source_volts(stress_dbm)),
                                      "out": bench.sine(time, bench.load_volts(7.5))})
     write_peaks(bench, devices)
+    write_idle(bench)
+
+
+def write_idle(bench, vdrv=0.95, stack_ma=5.4):
+    time = bench.cycles(12)
+    return bench.write("idle.txt", {"time": time, "vdrv": vdrv + bench.sine(time, 0.02, order=2),
+                                    "istack": 1e-3 * stack_ma + bench.sine(time, 2e-3)})
 
 
 def test_figures_of_a_power_run(bench, monkeypatch, capsys):
@@ -39,6 +46,15 @@ def test_figures_of_a_power_run(bench, monkeypatch, capsys):
     assert float(printed["vpk_header"]) == pytest.approx(1.25)
     assert float(printed["vpk_m2"]) == pytest.approx(1.2)
     assert float(printed["vpk_keeper"]) == pytest.approx(0.2)
+    assert float(printed["vdrv_idle_v"]) == pytest.approx(0.95, abs=1e-4)
+    assert float(printed["stack_idle_ma"]) == pytest.approx(5.4, abs=1e-3)
+
+
+def test_stack_current_with_its_sign_swapped_fails(bench):
+    write_power_run(bench)
+    write_idle(bench, stack_ma=-5.4)
+    with pytest.raises(MeasureError, match="sign"):
+        power.measure(bench.folder)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -75,7 +91,7 @@ def test_a_sweep_that_never_compresses_gives_no_figures(bench, capsys):
     assert "never compressed" in captured.err
 
 
-@pytest.mark.parametrize("name", ["sweep.txt", "stress_drive.txt", "peaks.txt"])
+@pytest.mark.parametrize("name", ["sweep.txt", "stress_drive.txt", "peaks.txt", "idle.txt"])
 def test_missing_file_gives_no_figures(bench, capsys, name):
     write_power_run(bench)
     (bench.folder / name).unlink()
