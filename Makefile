@@ -8,18 +8,26 @@ CORNER ?= tt
 
 .PHONY: test pytest signoff release pending sim step-compare clean
 
+# the commit of a run, with the inputs that differ from it, for the records that name it
+RUN_INPUTS := spice benches measure signoff layout model tests/faults
+RUN_COMMIT = changed=$$(git status --porcelain -- $(RUN_INPUTS) | awk '{print $$NF}' | paste -sd ' ' - | sed 's/ /, /g'); \
+	echo "$$(git rev-parse --short HEAD)$${changed:+, with uncommitted changes to $$changed}"
+
 test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; SIGNOFF OPEN or PASS is the only green
-# The configurations run side by side, which shortens the whole sign-off on 8 cores, and each
-# one's output is printed when it ends.
+# every configuration, whole and side by side; SIGNOFF OPEN or PASS is the only green
+# Each run writes to build/NAME.signoff.txt, and the outputs are printed in the order of CONFIGS,
+# each once its run and the ones before it have ended.
+# signoff empties build/signoff/NAME at every run, so the commit behind it goes beside it in
+# build/NAME.signoff.commit, written just before the run starts. make plots reads it.
 signoff:
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
+		$(RUN_COMMIT) > build/$$name.signoff.commit; \
 		signoff run $$config > build/$$name.signoff.txt 2>&1 & echo $$! > build/$$name.signoff.pid; \
 	done; \
 	for config in $(CONFIGS); do \
@@ -30,9 +38,12 @@ signoff:
 	done; \
 	exit $$status
 
-# the release bars on every configuration
+# the release bars on every configuration, one after the other, stopping at the first that fails
+# Each run's commit goes to build/NAME.signoff.commit first, as in make signoff.
 release: layout
-	@set -e; for config in $(CONFIGS); do \
+	@set -e; mkdir -p build; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		$(RUN_COMMIT) > build/$$name.signoff.commit; \
 		echo "== signoff run $$config --release"; \
 		signoff run $$config --release; \
 	done
@@ -46,9 +57,11 @@ sim:
 	signoff sim signoff/appian.toml $(BENCH) --corner $(CORNER)
 
 # The power and powerdown benches as they stand, against the lengths that they had before and
-# against 1500-cycle steps; rewrites the record. The stress rows run at 1.98 V.
-# A missed row makes signoff sim exit with 1 (powerdown_current is open), so the runs go on and
-# the record keeps the exit status.
+# against 1500-cycle steps; rewrites doc/step_compare.txt with the commit of its run in the head.
+# The stress rows run at 1.98 V.
+# --corner runs every row at corners that it does not bind, where it can miss and make signoff
+# sim exit with 1. The runs go on, and the record keeps each block's exit status.
+# Other work can change the tree during the runs, so its state is compared before and after.
 STEP_CORNERS := tt,ss_hot,ss_cold,ff_cold
 STEP_SWEEP_BEFORE := --at lead_cycles=300
 STEP_BEFORE := $(STEP_SWEEP_BEFORE) --at stress_cycles=1000
@@ -57,7 +70,10 @@ STEP_RAILS := --at vdd=1.98 --at vddl=1.32
 
 step-compare:
 	mkdir -p build
-	rm -rf build/step_compare build/step_compare.txt
+	rm -rf build/step_compare build/step_compare.txt build/step_compare.commit build/step_compare.state build/step_compare.drift
+	@$(RUN_COMMIT) > build/step_compare.commit; \
+	inputs="spice benches measure signoff/*.toml layout"; \
+	{ git rev-parse HEAD; git diff HEAD -- $$inputs; git ls-files -o --exclude-standard -- $$inputs | xargs -r cat; } | cksum > build/step_compare.state
 	@compare() { \
 		name=$$1; shift; \
 		echo "== $$name: signoff sim signoff/appian.toml $$* --samples 0 -j 3" >> build/step_compare.txt; \
@@ -70,8 +86,11 @@ step-compare:
 	compare power_long power --corner tt $(STEP_LONG); \
 	compare powerdown powerdown --corner ff_hot $(STEP_RAILS); \
 	compare powerdown_before powerdown --corner ff_hot $(STEP_RAILS) $(STEP_SWEEP_BEFORE)
+	@inputs="spice benches measure signoff/*.toml layout"; \
+	{ git rev-parse HEAD; git diff HEAD -- $$inputs; git ls-files -o --exclude-standard -- $$inputs | xargs -r cat; } | cksum \
+		| cmp -s - build/step_compare.state || echo changed > build/step_compare.drift; \
 	{ \
-		echo "# Written by make step-compare from the netlists of its commit."; \
+		echo "# Written by make step-compare from commit $$(cat build/step_compare.commit)."; \
 		echo; \
 		echo "Each block is one signoff sim of the power or powerdown bench, pa_stack extracted, without"; \
 		echo "mismatch. power and powerdown run as the benches stand: the steps from -30 to -10 dBm last 60"; \
@@ -83,10 +102,12 @@ step-compare:
 		echo "that of all its runs, and ff_cold runs twice in the power blocks because its own rails are"; \
 		echo "those of the stress row. --corner replaces the corners of every row, so rows such as"; \
 		echo "total_power are judged here at corners that they do not bind."; \
+		[ ! -s build/step_compare.drift ] || { echo; echo "The design changed while the runs went on, so the blocks may not all be of one design."; }; \
 		echo; \
 		cat build/step_compare.txt; \
 	} > doc/step_compare.txt
 	cat doc/step_compare.txt
+	@test ! -s build/step_compare.drift || { echo "the design changed during the runs; run make step-compare again" >&2; exit 1; }
 
 # each block's shortest bench at the range crossings in crossings/appian.toml; rewrites the record
 # One signoff sim per corner, so that every row line is the verdict at that crossing alone.
@@ -147,19 +168,17 @@ crossings: layout
 # doc/mismatch.txt
 MISMATCH_SEEDS := 0 1
 MISMATCH_JOBS ?= 4
-MISMATCH_INPUTS := spice benches measure signoff layout
 
 .PHONY: mismatch
 mismatch: layout
 	rm -rf build/mismatch && mkdir -p build/mismatch
+	@$(RUN_COMMIT) > build/mismatch/commit
 	@for seed in $(MISMATCH_SEEDS); do \
 		signoff sim signoff/appian.toml power --corner ss_cold,ss_hot --at vdd=1.62 --at vddl=1.08 \
 			--samples 10 --seed $$seed -j $(MISMATCH_JOBS) --out build/mismatch/seed_$$seed \
 			> build/mismatch/seed_$$seed.txt 2>&1 & \
 	done; wait
-	@changed=$$(git status --porcelain -- $(MISMATCH_INPUTS) | awk '{print $$NF}' | paste -sd ' ' - | sed 's/ /, /g'); \
-	$(PYTHON) measure/mismatch.py --record doc/mismatch.txt \
-		--commit "$$(git rev-parse --short HEAD)$${changed:+ with uncommitted changes to $$changed}" \
+	$(PYTHON) measure/mismatch.py --record doc/mismatch.txt --commit "$$(cat build/mismatch/commit)" \
 		$(foreach seed,$(MISMATCH_SEEDS),build/mismatch/seed_$(seed):$(seed))
 
 # stacked core from the kit's Magic generators, then its picture; the GDS stays in build/
@@ -176,7 +195,8 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py
 
-# datasheet curves and doc/characteristics.rst from the finished sign-off run
+# datasheet curves, doc/characteristics.rst and doc/model_agreement.rst from the last sign-off
+# run of appian, named by the commit that make signoff or make release wrote beside it
 .PHONY: plots
 plots:
 	$(PYTHON) doc/plots/make_plots.py build/signoff/appian

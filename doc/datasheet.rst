@@ -167,6 +167,94 @@ peak amplitude and phase at the 50 ohm load with the current from each rail. It 
 so the chip's simulation samples it at its own envelope rate. The temperature is a parameter and
 must match the parameter file's, because each file holds one corner's fit.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 14 25 38
+
+   * - Port
+     - Direction
+     - Unit
+     - Range
+     - Behaviour
+   * - src_amp
+     - input
+     - V, open-circuit peak
+     - -0.8434 to 0.8434 (+2.5 dBm available)
+     - A negative value is taken as its magnitude with 180 degrees added to src_phase. Beyond
+       0.8434 V either way, or not finite, the run stops.
+   * - src_phase
+     - input
+     - rad
+     - any finite value
+     - Not finite, the run stops.
+   * - vdd
+     - input
+     - V
+     - 1.62 to 1.98 fitted, 1.60 to 2.00 run
+     - From 0 to 1.60 V the rail is ramping and the amplifier is off, with leakage only. Above
+       2.00 V, below 0 V or not finite, the run stops.
+   * - vddl
+     - input
+     - V
+     - 1.08 to 1.32 fitted, 1.06 to 1.34 run
+     - From 0 to 1.06 V the rail is ramping and the amplifier is off, with leakage only. Above
+       1.34 V, below 0 V or not finite, the run stops.
+   * - enable
+     - input
+     - logic
+     - 1 runs
+     - 0, x or z powers the amplifier down, with leakage only.
+   * - out_amp
+     - output
+     - V peak at the load
+     - 0 and up
+     - exactly 0 while the amplifier is off
+   * - out_phase
+     - output
+     - rad
+     -
+     - 0 while the amplifier is off
+   * - idd
+     - output
+     - A out of vdd
+     -
+     - leakage while the amplifier is off
+   * - iddl
+     - output
+     - A out of vddl
+     -
+     - leakage while the amplifier is off
+   * - TEMP_C
+     - parameter
+     - C
+     - the file's temp_c within 1 C
+     - The run stops at time 0.
+   * - PARAM_FILE
+     - parameter
+     - path
+     - a file of the model bench
+     - A missing, garbled or incomplete file stops the run at time 0.
+
+Every stop is a $fatal that names the input, its value and its range. While the amplifier is off,
+with enable low or either rail below its run range, out_amp is exactly 0 and each rail draws the
+file's power-down current in proportion to its voltage against the rail that the file was fitted
+at:
+
+.. math::
+
+   idd = \mathit{pd\_idd} \frac{vdd}{\mathit{vdd\_fit}}, \qquad
+   iddl = \left(\mathit{pd\_iddl} + (\mathit{pd\_iddl\_driven} - \mathit{pd\_iddl})
+          \left(\frac{|\mathit{src\_amp}|}{\mathit{pd\_drive\_v}}\right)^2\right) \frac{vddl}{\mathit{vddl\_fit}}
+
+We take the current in proportion to the rail rather than the power-down current itself, because
+the off stack's current is the gate ladder's, a resistor chain, and leakage falls to nothing with
+its rail. A rail at 0 V therefore draws exactly nothing, and a rail ramping up from 0 never draws a
+negative current. The step from leakage to the fitted equations comes once on the way up, when the
+second rail reaches its run range. Over the top of the ranges the devices pass their absolute
+maximum rating, so 20 mV over either rail stops the run. Within those 20 mV, and 20 mV under the
+bottom, the fitted equations carry on, so that ripple or rounding in the chip's simulation neither
+stops it nor turns the amplifier off.
+
 The driver and the stack are two stages in cascade. Each takes its linear drive u, expands it as
 class-AB bias does and then saturates it with a Rapp law:
 
@@ -184,8 +272,8 @@ output phase adds the small-signal phase of S21 and, for each stage, a shift tha
 (K = 144, 3/4 of the 50 uA bench current, times the fitted DIBL factor), the ladder's current in
 proportion to vdd, and terms in the load amplitude, its square and the clipped part of the
 stack's drive. The driver and bias current is quadratic in g1. With enable low the output is
-exactly zero and the rails draw the power-down currents, the vddl one rising with the square of
-the drive.
+exactly zero and the rails draw the power-down currents above, the vddl one rising with the square
+of the drive.
 
 The model bench (``model`` in signoff/appian.toml, measure/model_bench.py) fits every parameter
 at each corner from block runs of the same netlists, never from the power bench:
@@ -233,7 +321,11 @@ comparison is not affected. The current terms are fitted through compression. In
 bench of the same run the vdd current reads 0.40 to 1.03 mA high at -30 and -24 dBm, up to
 1.52 mA high at -13 and -10 dBm (ff_cold), and within 0.8 mA of the transistors from -8.5 dBm up
 to compression, at all five corners. A parameter file serves only its own corner and
-temperature.
+temperature. Below the rails' ranges the model has no fit, so it does not follow the amplifier
+as it turns on, and it gives no output until both rails are in range. The drive is fitted up to
++2.5 dBm available, the driver run's strongest step. That is past the absolute maximum drive at
+every corner, where the input P1dB lies between -7 and -4 dBm, so the model stops rather than
+extrapolate beyond it.
 
 Typical curves
 --------------

@@ -1,15 +1,19 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and
-the plan and worked each case by hand. A second review of the plan added three more cases (S1 to
-S3). The first cut was then read and run again at ss_hot and tt (D1 to D5), and the regulated
-driver rail that answered D1 and D2 was reviewed by hand arithmetic alone before it was committed
-(V1 to V6). The real-number model's plan was reviewed the same way before the model was written
-(M1 to M5). The signed-off design was then run again on a clean clone and at ff_hot with ammeters
-in a scratch copy (P1 and P2). This table keeps each finding that held, how the design now answers it, and the
-testbench or test that covers it. "signoff run" means the whole sign-off of signoff/appian.toml, where every
-row is run at each corner it names; figures for each row are in the datasheet.
+Appian-Stack was reviewed at each stage of its design. Before any circuit was drawn, the intended
+stack, ladder, driver, bias and match and their testbenches were worked through by hand against the
+sign-off limits (R1 to R15), and a second pass over the same design added S1 to S3. The first cut on
+transistors was then read and run again at ss_hot and tt (D1 to D5). The regulated driver rail that
+answered D1 and D2 was checked by hand arithmetic alone before it went in (V1 to V6), and the
+real-number model's structure was checked the same way before the model was written (M1 to M5).
+Last, the signed-off design was run again on a clean clone, and at ff_hot with ammeters in a
+scratch copy (P1 and P2).
+
+The table keeps each finding that held, how the design answers it now, and the testbench or test
+that covers it. "signoff run" means the whole sign-off of signoff/appian.toml, where every row is
+run at each corner it names. The figures of every row are in the datasheet's Electrical
+characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +36,9 @@ row is run at each corner it names; figures for each row are in the datasheet.
    * - R2
      - major
      - An 11 nH choke with Q = 10 drops 0.3 V and burns about a fifth of the rail power.
-     - The choke is 2.2 nH (34 ohm), the match's shunt element, with 3.4 ohm of series
-       resistance in pa_match_out.
+     - The choke in pa_match_out is 3.4 nH (52 ohm at 2.44 GHz) with 5.2 ohm of series
+       resistance. It is larger than the drain shunt alone needs, so less RF current circulates
+       in it.
      - power at every corner (efficiency).
    * - R3
      - major
@@ -44,8 +49,11 @@ row is run at each corner it names; figures for each row are in the datasheet.
    * - R4
      - minor
      - The match does not filter H2, which sits near -10 to -15 dBc.
-     - No trap: the stretch row harmonic2 stays printed and unmet.
-     - power prints h2_dbc at every corner.
+     - The output match has two series LC traps near 4.9 GHz, one at the drain and one at the
+       load. harmonic2 is met, -31.4 to -32.9 dBc over the corners in the release run of ea81a36
+       (extracted core). The traps' Q = 10 is taken at 4.88 GHz, and with it taken at 2.44 GHz
+       the row would read -29.5 dBc at tt (design notes, Output match and the second harmonic).
+     - power at every corner (row harmonic2, h2_dbc).
    * - R5
      - minor
      - The reference sits at Vds = Vgs while M1's Vds follows the ladder, so DIBL moves the
@@ -100,7 +108,7 @@ row is run at each corner it names; figures for each row are in the datasheet.
      - The ladder gives g2 a time constant near 55 ns, so 100-cycle steps do not settle.
      - Steps of 300 cycles from -8.5 dBm up and 60 cycles below, backed by a recorded comparison
        against 1500-cycle steps and against 300 cycles for every step (V6).
-     - make step-compare; the record is doc/step_compare.txt.
+     - make step-compare and its record.
    * - R14
      - major
      - 9.5 dBm at the load and 25% efficiency at 1.62 V allow at most 20 mA of stack current.
@@ -108,7 +116,7 @@ row is run at each corner it names; figures for each row are in the datasheet.
      - power at the slow corners (efficiency).
    * - R15
      - minor
-     - Total power and power-down current add up to more than planned.
+     - Total power and power-down current add up to more than budgeted.
      - Ladder of about 285 kohm, driver current near 4 mA at tt, power-down parts sized for leakage at
        85 C.
      - powerdown at ff_hot; power at tt (total_power).
@@ -123,14 +131,16 @@ row is run at each corner it names; figures for each row are in the datasheet.
      - major
      - Equal peaks do not prove equal swing, and no figure measured the swing.
      - power prints each device's fundamental Vds at P1dB and their ratio (swing_ratio).
-     - A row on swing_ratio comes with the drawn core; until then it is printed and listed in
-       signoff/pending.
+     - Row swing_ratio of signoff/pa_stack.toml (at most 1.4 at tt), met at 1.132 in the release
+       run of ea81a36 on the extracted core.
    * - S3
      - major
      - vbp has no off level, so the driver's PMOS conducts in power-down.
-     - vbp is a PMOS diode from vddl pulled down by an NMOS copy of the bench current, with an
-       rppd pull-up that takes it to vddl in power-down.
-     - powerdown at ff_hot (idd_ua and idd_off_ua).
+     - vbp is a PMOS diode (XBD) on the driver rail vdrv, pulled down by an NMOS copy of the
+       bench current through an hv cascode, with an rppd pull-up to vddl. In power-down the
+       cascode turns off and XVS, gated by the switched rail, ties vbp to vdrv, so the inverter's
+       PMOS is left with under 0.1 V of gate drive (pa_bias).
+     - powerdown at every corner (idd_ua, idd_off_ua, vdrv_v), row powerdown_current at ff_hot.
    * - D1
      - critical
      - ss_hot, 1.62 V: P1dB 5.8 dBm and 17.4% efficiency. At the last sweep step the drain swings
@@ -170,11 +180,12 @@ row is run at each corner it names; figures for each row are in the datasheet.
        steps then differ by more than 0.5 dB. Later the steps from -30 to -10 dBm were cut to 60
        cycles, the sweep was made to stop at compression and the stress run to last 600 cycles,
        which halved a power run. With the model bench and its fault added, .ci/run took 30 min
-       15 s to 31 min 47 s on 8 cores in three runs, so the aim is missed by up to 2 minutes.
-       With the power-down switches and the harmonic traps it took 35 min 16 s. The model bench
-       now runs its independent decks four at a time and the two configurations run side by side,
-       which brought it to 32 min 13 s, still over the aim.
-     - the CI wall time recorded in the README; make step-compare.
+       15 s (a79cb39), 32 min 7 s (0238cf7) and 31 min 47 s (493d57c) on 8 cores, so the aim
+       was missed by up to about 2 minutes. With the power-down switches and the harmonic traps
+       it took 35 min 16 s (83b4aa2). The model bench now runs its independent decks four at a
+       time and the two configurations run side by side, which brought it to 32 min 13 s
+       (ea81a36), still over the aim.
+     - the table of CI runs in the README; make step-compare.
    * - V1
      - critical
      - ss_cold, vddl 1.08 V: by hand the cascoded PTAT generator looked about 0.1 V short of
@@ -206,17 +217,20 @@ row is run at each corner it names; figures for each row are in the datasheet.
    * - V5
      - major
      - ff_hot, 85 C: M1's leakage at 720 um with the ladder and the new leaks could pass 20 uA.
-     - Measured rather than budgeted. The case holds: the sign-off run read 40.9 uA at ff_hot, of
-       which vddl delivers 33.4 uA with the drive on and 10.5 uA with it off. The cause is not yet
-       found, and the row stands open in signoff/pending.
-     - powerdown at ff_hot (idd_ua, idd_off_ua).
+     - Measured rather than budgeted. The case held in the first sign-off of the regulated rail,
+       which read 40.9 uA at ff_hot, and P1 found its cause. Since that fix the row is met, at
+       12.6 uA with the drive on and 11.8 uA with it off at ff_hot in the release run of ea81a36.
+     - powerdown at ff_hot (row powerdown_current, idd_ua, idd_off_ua).
    * - V6
      - major
-     - C2 of 5 pF (now 6 pF) doubles g2's time constant to about 0.4 us, so 300-cycle steps may
-       not settle.
-     - The step comparison was repeated on this design with the extracted core: P1dB moves by
-       0.041 dB and the stress by 0.6 mV from 300 to 1500-cycle steps at tt.
-     - make step-compare; the record is doc/step_compare.txt.
+     - C2 of 5 pF (now 6 pF) doubles g2's time constant, so 300-cycle steps may not settle.
+     - The benches take g2's time constant as about 200 ns, so three time constants are 1500
+       cycles, and the step comparison was repeated with C2 of 6 pF and the extracted core. In
+       make step-compare's record, P1dB at tt reads 12.114 dBm with the present steps and
+       12.156 dBm with 1500-cycle steps (0.042 dB), and the peak device voltage (vstress_v)
+       1.0826 V and 1.0843 V (1.7 mV). The record predates the power-down switches and the
+       harmonic traps, and it has not been run again on the present match.
+     - make step-compare and its record.
    * - M1
      - major
      - The planted mirror slip as one more PMOS output finger (XMO four of four) raises the idle
@@ -228,13 +242,13 @@ row is run at each corner it names; figures for each row are in the datasheet.
        failed the row at ss_cold (0.79 dB) and moved P1dB up, not down as estimated by hand.
    * - M2
      - major
-     - The plan's own CPU figures: about 250 CPU-s a corner, doubled by the fault's rerun, on top
-       of about 20,000 CPU-s for power and powerdown, give at least 47 minutes on 8 cores.
+     - The model bench's estimated cost: about 250 CPU-s a corner, doubled by the fault's rerun,
+       on top of about 20,000 CPU-s for power and powerdown, gives at least 47 minutes on 8 cores.
      - The power and powerdown sweeps were shortened with a recorded comparison, and they stop at
        the step where the amplifier has compressed. The model bench's transistor sweep is that same
        sweep. The fault cannot be limited to fewer corners, because signoff reruns its row at every
        corner.
-     - The CI wall time recorded in the README.
+     - The table of CI runs in the README.
    * - M3
      - major
      - With V_knee taken as vdd - V_sat / k_out from a stack run at one supply, any k_out

@@ -8,6 +8,11 @@ set c2_side 63      ;# um, square cap_cmim on g2
 set c3_side 19      ;# um, square cap_cmim on g3
 set stopper_w 10    ;# um, rppd gate stoppers R2 and R3
 set stopper_l 0.8
+set cr_side 26      ;# um, square cap_cmim XCR on ref
+set rb_w 2          ;# um, rppd XRB from ref to g1
+set rb_l 9.2
+set clamp_w 2       ;# um, sg13_hv_nmos XCL on g1
+set clamp_l 0.45
 
 proc area {x1 y1 x2 y2} {
     box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
@@ -39,8 +44,12 @@ load pa_stack
 units microns
 
 # left to right: C2, the gate via stacks, R2 and R3 with C3 above them, the stack
+# XCR, XRB and XCL sit below the stack's left end, under the ground strap, where g1 comes out.
+# XCR's top plate keeps TM1.b (1.64 um) from the strap.
 set c2_ext [expr {$c2_side + 1.2}]
 set c3_ext [expr {$c3_side + 1.2}]
+set cr_ext [expr {$cr_side + 1.2}]
+set floor [expr {$cr_ext + 1.2}]
 set via_x [expr {$c2_ext + 1.2}]
 set stopper_x [expr {$via_x + 4}]
 set stack_x [expr {max($stopper_x + $stopper_w + 2, $via_x + $c3_ext + 1)}]
@@ -48,7 +57,8 @@ set stack_x [expr {max($stopper_x + $stopper_w + 2, $via_x + $c3_ext + 1)}]
 # stacked devices
 # Sources get their vias on the lower 40% of each finger and drains on the upper 40%, so two M2
 # bands strap a device and the next one sits right above it in the same orientation.
-area $stack_x 1.2 $stack_x 1.2
+# M1 sits 1.6 um above the floor so that g1 passes under the reference fingers' gate bars.
+area $stack_x [expr {$floor + 1.6}] $stack_x [expr {$floor + 1.6}]
 magic::gencell sg13g2::sg13_lv_nmos M1 w $finger_w l $gate_l nf $fingers guard 0 \
     topc 0 botc 1 conn_gates 1 viagate 0 viasrc +40 viadrn -40
 select cell M1
@@ -70,18 +80,46 @@ proc channel {k} {
     return [list $bottom [expr {$bottom + $finger_w}]]
 }
 
+# M1's reference and dummies at both ends of its row
+# Activ gaps of 0.21 um (Act.b) keep every contact on M1's 0.51 um grid. M1's row ends in drains
+# on d1 and the pairs in drains on ref, so no diffusion can be shared.
+set finger_pitch [expr {$gate_l + 0.38}]
+set ref_w [expr {2*$finger_pitch + 0.3}]
+set dummy_w [expr {$finger_pitch + 0.3}]
+set left_ref [expr {$stack_x - 0.21 - $ref_w}]
+set right_ref [expr {$stack_r + 0.21}]
+set left_end [expr {$left_ref - 0.21 - $dummy_w}]
+set right_end [expr {$right_ref + $ref_w + 0.21 + $dummy_w}]
+foreach side {L R} ref_x [list $left_ref $right_ref] dummy_x [list $left_end [expr {$right_end - $dummy_w}]] {
+    area $ref_x $base $ref_x $base
+    magic::gencell sg13g2::sg13_lv_nmos REF$side w $finger_w l $gate_l nf 2 guard 0 \
+        topc 0 botc 1 conn_gates 1 viagate 0 viasrc +40 viadrn -40
+    area $dummy_x $base $dummy_x $base
+    magic::gencell sg13g2::sg13_lv_nmos DUM$side w $finger_w l $gate_l nf 1 guard 0 \
+        topc 0 botc 1 conn_gates 1 viagate 0 viasrc +40 viadrn -40
+
+    # gate bar to both drains, and the dummy's three terminals together
+    rect metal1 $ref_x [expr {$base + 0.07}] [expr {$ref_x + 0.3}] [expr {$base + 0.6}]
+    rect metal1 [expr {$ref_x + $ref_w - 0.3}] [expr {$base + 0.07}] [expr {$ref_x + $ref_w}] [expr {$base + 0.6}]
+    rect metal1 $dummy_x [expr {$base + 0.07}] [expr {$dummy_x + $dummy_w}] [expr {$base + 0.6}]
+
+    # drains up to M3, which runs down to the ref trunk in the strap
+    rect metal2 $ref_x [expr {$base + 3.1}] [expr {$ref_x + $ref_w}] [expr {$base + 5.3}]
+    rect via2 [expr {$ref_x + 0.1}] [expr {$base + 3.2}] [expr {$ref_x + $ref_w - 0.1}] [expr {$base + 5.2}]
+    rect metal3 $ref_x [expr {$floor + 0.25}] [expr {$ref_x + $ref_w}] [expr {$base + 5.3}]
+}
+
 # substrate ties: bottom row, right column, top row
 set tie_y [expr {$base + 2*$pitch + $finger_w + 1.05}]
-set tie_x [expr {$stack_r + 0.6}]
-tie 0.2 0 $tie_x 0
-tie $tie_x 0 $tie_x $tie_y
+set tie_x [expr {$right_end + 0.6}]
+tie $left_end $floor $tie_x $floor
+tie $tie_x $floor $tie_x $tie_y
 tie $stack_x $tie_y $tie_x $tie_y
 
 # RF path on M2: vss, d1, d2 and drain plates
 set rail [expr {[lindex [channel 0] 0] + 0.13 + $band}]
-rect metal2 0 0 $stack_r $rail
-rect via1 0.3 0 [expr {$tie_x + 0.3}] 0.36
-pin vss metal2 [expr {$stack_x - 1}] 1.0
+rect metal2 0 $floor [expr {$tie_x + 0.41}] $rail
+rect via1 [expr {$left_end + 0.1}] $floor [expr {$tie_x + 0.3}] [expr {$floor + 0.36}]
 foreach net {d1 d2 drain} k {0 1 2} {
     set low [expr {[lindex [channel $k] 1] - 0.13 - $band}]
     set high [expr {$k < 2 ? [lindex [channel [expr {$k + 1}]] 0] + 0.13 + $band : $tie_y + 1}]
@@ -89,13 +127,37 @@ foreach net {d1 d2 drain} k {0 1 2} {
     pin $net metal2 $middle [expr {$high - 0.3}] [expr {$net eq "drain"}]
 }
 
-# gate buses, widened on M1 below each device's contact row
-foreach net {g1 g2i g3i} k {0 1 2} {
-    set y [expr {$base + $k*$pitch}]
-    set left [expr {$k == 0 ? $stack_x - 3 : $stopper_x}]
-    rect metal1 $left [expr {$y - 0.5}] [expr {$stack_r - 0.15}] [expr {$y + 0.23}]
-    pin $net metal1 [expr {$stack_x - 1}] [expr {$y - 0.1}] [expr {$k == 0}]
+# ground strap
+# Via stacks along M1's whole row take the vss plate up to TopMetal1 and TopMetal2, and the
+# reference pairs reach them through 1 um of plate. The lowest 0.95 um of M3 is left for the ref
+# trunk. The one vss pin is the strap's left end, beside g1's way out, and the other blocks'
+# grounds return there.
+set strap_low [expr {$floor + 1.25}]
+set strap_high [expr {$rail - 0.05}]
+rect metal3 [expr {$stack_x + 0.05}] [expr {$strap_low - 0.05}] [expr {$stack_r - 0.05}] $rail
+foreach via {via2 via3 via4 via5 via6} {
+    rect $via [expr {$stack_x + 0.1}] $strap_low [expr {$stack_r - 0.1}] $strap_high
 }
+foreach layer {metal4 metal5} {
+    rect $layer $left_end $floor $right_end $rail
+}
+foreach layer {metal6 metal7} {
+    rect $layer $left_end $floor $right_end $top
+}
+pin vss metal7 [expr {$left_end + 1}] [expr {$floor + 1.8}]
+
+# gate buses, widened on M1 below each device's contact row
+foreach net {g2i g3i} k {1 2} {
+    set y [expr {$base + $k*$pitch}]
+    rect metal1 $stopper_x [expr {$y - 0.5}] [expr {$stack_r - 0.15}] [expr {$y + 0.23}]
+    pin $net metal1 [expr {$stack_x - 1}] [expr {$y - 0.1}] 0
+}
+
+# g1: M1's bus, then under the left pair and dummy, and down out of the strap to XRB and XCL
+set g1_x [expr {$left_end - 1.5}]
+rect metal1 $stack_x [expr {$floor + 0.6}] [expr {$stack_r - 0.15}] [expr {$base + 0.23}]
+rect metal1 $g1_x [expr {$floor + 0.6}] $stack_x [expr {$base - 0.15}]
+rect metal1 $g1_x [expr {$floor - 1.25}] [expr {$g1_x + 0.9}] [expr {$base - 0.15}]
 
 # gate stoppers: top contact on the bus, bottom contact out on M2 to a via stack up to TopMetal1
 # The rppd cell is its length plus two 0.43 um contact heads tall, and takes bar 0 because the
@@ -126,8 +188,51 @@ rect metal6 [expr {$c2_ext - 3}] [expr {$via_low(g2) - 0.1}] [expr {$via_x + 2.1
 rect metal6 [expr {$via_x - 0.1}] [expr {$via_low(g3) - 0.1}] [expr {$via_x + 2.1}] [expr {$c3_y + 3}]
 rect metal5 [expr {$c2_ext - 0.2}] [expr {$c3_y + 1}] [expr {$via_x + 0.2}] [expr {min($c3_y + $c3_ext, $c2_ext) - 1}]
 foreach via {via2 via3 via4} {
-    rect $via 1 0.5 [expr {$c2_ext - 1}] [expr {$rail - 0.4}]
+    rect $via 1 [expr {$floor + 0.5}] [expr {$c2_ext - 1}] [expr {$rail - 0.4}]
 }
+
+# feed to g1, top contact on g1's way down
+set rb_x [expr {$g1_x + 0.45 - $rb_w/2.0}]
+set rb_y [expr {$floor - 0.9 - $rb_l - 0.86}]
+area $rb_x $rb_y $rb_x $rb_y
+magic::gencell sg13g2::rppd RB w $rb_w l $rb_l guard 0 bar 0
+
+# g1 clamp: drain on g1, source up to the tie row
+set cl_x [expr {$rb_x + $rb_w + 1.2}]
+set cl_y [expr {$floor - 3.2}]
+area $cl_x $cl_y $cl_x $cl_y
+magic::gencell sg13g2::sg13_hv_nmos CL w $clamp_w l $clamp_l nf 1 guard 0 \
+    topc 0 botc 1 viagate 0 viasrc 0 viadrn 0
+rect metal1 $g1_x [expr {$floor - 1.25}] [expr {$cl_x + 0.28}] [expr {$floor - 0.9}]
+rect metal1 [expr {$cl_x + 0.85}] [expr {$floor - 1.0}] [expr {$cl_x + 1.11}] [expr {$floor + 0.1}]
+rect metal1 [expr {$cl_x + 0.36}] [expr {$cl_y - 1}] [expr {$cl_x + 0.77}] [expr {$cl_y + 0.23}]
+pin g1 metal1 [expr {$g1_x + 0.45}] [expr {$floor - 1.1}]
+pin pd_rc metal1 [expr {$cl_x + 0.565}] [expr {$cl_y - 0.6}]
+
+# ref holder, Metal5 plate on vss
+set cr_x [expr {$stack_x + 1}]
+area $cr_x 0 $cr_x 0
+magic::gencell sg13g2::cap_cmim CR w $cr_side l $cr_side
+rect metal5 $cr_x [expr {$cr_ext - 0.1}] [expr {$cr_x + $cr_ext}] [expr {$floor + 0.1}]
+
+# ref: trunk from XRB's bottom contact to both pairs, port at its middle
+# The bias current comes in at the middle and splits evenly to the pairs. XRB carries no current
+# and reads ref at the left pair, which the right pair equals.
+set ref_v [expr {$rb_x - 1.5}]
+rect metal3 $ref_v [expr {$floor + 0.25}] [expr {$right_ref + $ref_w}] [expr {$floor + 0.95}]
+rect metal3 $ref_v [expr {$floor - 14}] [expr {$ref_v + 1}] [expr {$floor + 0.95}]
+rect via2 [expr {$rb_x + 0.1}] [expr {$rb_y + 0.1}] [expr {$rb_x + $rb_w - 0.1}] [expr {$rb_y + 0.4}]
+rect metal3 $ref_v [expr {$rb_y + 0.05}] [expr {$rb_x + $rb_w - 0.05}] [expr {$rb_y + 0.45}]
+
+# XCR's top plate
+foreach via {via3 via4 via5} {
+    rect $via $ref_v [expr {$floor - 14}] [expr {$ref_v + 1}] [expr {$floor - 13}]
+}
+rect metal6 [expr {$ref_v - 0.4}] [expr {$floor - 14.5}] [expr {$cr_x + 2}] [expr {$floor - 12.5}]
+
+# port
+rect metal3 [expr {$middle - 0.5}] [expr {$floor - 2}] [expr {$middle + 0.5}] [expr {$floor + 0.95}]
+pin ref metal3 $middle [expr {$floor - 1.5}]
 
 # Magic writes rppd without EXTBlock (111/0), so KLayout adds it over the resistor's pSD.
 gds write build/pa_stack_magic.gds
@@ -147,7 +252,7 @@ cd ..
 set netlist [open build/pa_stack_flat.spice]
 set text [read $netlist]
 close $netlist
-set ports {drain g1 g2 g3 vss}
+set ports {drain g1 g2 g3 ref pd_rc vss}
 regexp -line {^\.subckt pa_stack_flat (.*)$} $text line found
 if {[lsort $found] ne [lsort $ports]} {
     set ports $found
@@ -167,8 +272,8 @@ foreach {- body} $bodies {
 }
 set text [join $lines \n]
 
-# the kit's estimate of the wiring caps is off, as in signoff's own extraction
-regsub -all -line {^(X\S+ .* sg13_lv_nmos .*)$} $text {\1 pre_layout=0} text
+# the kit's estimate of the wiring caps is off, as in signoff's own extraction, for every MOS
+regsub -all -line {^(X\S+ .* sg13_(lv|hv)_(n|p)mos .*)$} $text {\1 pre_layout=0} text
 set netlist [open build/pa_stack_extracted.spice w]
 puts -nonewline $netlist $text
 close $netlist

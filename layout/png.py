@@ -13,7 +13,7 @@ view.zoom_fit()
 
 # contact and via arrays turn to grey noise at this scale
 for layer in view.each_layer():
-    if layer.source_layer in (6, 19, 29, 49, 66, 125):
+    if layer.source_layer in (6, 19, 29, 49, 66, 125, 129, 133):
         layer.visible = False
 
 view.save_image("doc/pa_stack_layout.png", 1200, 480)

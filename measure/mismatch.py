@@ -11,7 +11,6 @@ from waves import MeasureError
 
 FIGURES = ("p1db_dbm", "eff_pct", "vdrv_idle_v", "stack_idle_ma")
 LIMIT_DBM = 9.0
-SEED_STRIDE = 10_000
 RUN = re.compile(r"(?P<corner>[a-z]+_[a-z]+?)_vdd_.*?(?:_sample_(?P<sample>\d+))?$")
 LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 SECTION = "== commit "
@@ -20,7 +19,8 @@ HEADER = """# Written by make mismatch (measure/mismatch.py); each run adds or r
 Each section is one make mismatch: signoff sim of the power testbench at ss_cold and ss_hot, both
 corners at their own rails (1.62 V and 1.08 V), 10 mismatch samples a corner for each of two
 signoff seeds, pa_stack extracted and the other blocks schematic. The row "nominal" is the same
-corner without mismatch. ngspice's seed is the signoff seed times 10000 plus the sample number.
+corner without mismatch, and each sample is named by its ngspice seed (signoff's seed times 10000,
+plus the sample's number).
 vdrv_idle_v and stack_idle_ma are the driver rail and the stack's current over the last 10
 cycles of the first sweep step (-30 dBm), and gap_v is vddl less vdrv_idle_v.
 """
@@ -42,18 +42,18 @@ def read_figures(path):
     return figures
 
 
-def read_seed(folder, seed):
+def read_seed(folder):
     """{corner: [(label, figures or None)]} of one signoff sim run; None marks a run that printed no figures."""
     runs = Path(folder) / "spec" / "power"
     if not runs.is_dir():
         raise MeasureError(f"{runs} is missing")
     corners = {}
-    for run in sorted(runs.iterdir()):
+    for run in sorted(runs.iterdir(), key=lambda run: (len(run.name), run.name)):
         found = RUN.fullmatch(run.name)
         if not found:
             raise MeasureError(f"{run}: no corner in the folder's name")
         sample = found["sample"]
-        label = "nominal" if sample is None else str(seed * SEED_STRIDE + int(sample))
+        label = "nominal" if sample is None else sample
         log = run / "post.log"
         figures = read_figures(log) if log.is_file() else None
         if figures is not None and (missing := [name for name in FIGURES if name not in figures]):
@@ -128,7 +128,7 @@ def main(argv=None):
             folder, _, seed = run.rpartition(":")
             if not folder or not seed.isdigit():
                 raise MeasureError(f"'{run}' is not FOLDER:SEED")
-            seeds.append((int(seed), read_seed(folder, int(seed))))
+            seeds.append((int(seed), read_seed(folder)))
         text, failed = section(args.commit, seeds, args.vddl)
         earlier = earlier_sections(args.record, args.commit)
     except MeasureError as error:

@@ -155,8 +155,7 @@ class Bench:
 
         tag = f"stack_{vdd:.2f}".replace(".", "v")
         lines = [f".param vdd={vdd:.6g}",
-                 f".param ref_current={design['mirror_copy'] * design['bench_current']:.9g}",
-                 f".param ref_width={design['stack_width'] / design['mirror_ratio']:.9g}"]
+                 f".param ref_current={design['mirror_copy'] * design['bench_current']:.9g}"]
         stop = 0.0
         for order in range(3):
             for part in ("re", "im"):

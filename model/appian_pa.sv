@@ -4,7 +4,8 @@
 // envelope at the 50 ohm load with the current from each rail. The driver and the stack are two
 // saturating stages in cascade, each a Rapp law with a class-AB gain expansion ahead of it, and
 // the stack's saturated output follows the stack rail through its knee. Every number comes from a
-// parameter file fitted to block simulations at one corner; enable low gives no output at all.
+// parameter file fitted to block simulations at one corner. Enable low or a rail still below its
+// range gives no output and only leakage, and an input that the fit cannot answer stops the run.
 
 `timescale 1ns / 1ps
 
@@ -26,6 +27,18 @@ module appian_pa #(
     localparam real PI = 3.14159265358979;
     localparam integer COUNT = 34;
 
+    // fitted ranges
+    localparam real VDD_LOW = 1.62;
+    localparam real VDD_HIGH = 1.98;
+    localparam real VDDL_LOW = 1.08;
+    localparam real VDDL_HIGH = 1.32;
+    localparam real DRIVE_HIGH = 0.8434;  // +2.5 dBm available, the strongest driver step
+
+    // A rail this close outside its range still runs, so that ripple or rounding in a chip's
+    // simulation neither turns the amplifier off nor stops the run. Further over the top the
+    // devices are past their rating, so the run stops there.
+    localparam real RAIL_MARGIN = 0.02;
+
     // parameter file
     string names[COUNT] = '{
         "temp_c", "vdd_fit", "vddl_fit",
@@ -40,6 +53,7 @@ module appian_pa #(
     };
     real values[COUNT];
     bit seen[COUNT];
+    bit loaded;
 
     function automatic real p(input string name);
         for (int i = 0; i < COUNT; i++)
@@ -77,8 +91,13 @@ module appian_pa #(
             if (!seen[i]) $fatal(1, "appian_pa: %s lacks %s", PARAM_FILE, names[i]);
 
         // one corner a file, so the temperature must be the fit's own
-        if (TEMP_C < p("temp_c") - 1.0 || TEMP_C > p("temp_c") + 1.0)
-            $fatal(1, "appian_pa: %s was fitted at %0.1f C, not %0.1f C", PARAM_FILE, p("temp_c"), TEMP_C);
+        if (!(TEMP_C >= p("temp_c") - 1.0 && TEMP_C <= p("temp_c") + 1.0))
+            $fatal(1, "appian_pa: TEMP_C = %0.1f C is outside %0.1f to %0.1f C, as %s was fitted at %0.1f C",
+                   TEMP_C, p("temp_c") - 1.0, p("temp_c") + 1.0, PARAM_FILE, p("temp_c"));
+
+        // The first inputs may come in before the file at time 0. A nonblocking write wakes the
+        // evaluation once both are in.
+        loaded <= 1'b1;
     end
 
     // expansion then saturation, on a stage's linear output u
@@ -113,24 +132,43 @@ module appian_pa #(
         return p("stk_out_per_v") * (headroom > 1e-3 ? headroom : 1e-3);
     endfunction
 
-    real u_drv, g1, u_stk, clip, ratio;
+    real amplitude, phase, u_drv, g1, u_stk, clip, ratio;
 
-    always @* begin
-        if (enable !== 1'b1) begin
+    always @* if (loaded) begin
+        // inputs outside the fit
+        // Each range is tested negated so that a NaN fails it too.
+        if (!(vdd >= 0.0 && vdd <= VDD_HIGH + RAIL_MARGIN))
+            $fatal(1, "appian_pa: vdd = %0.3f V is outside 0 to %0.2f V (fitted %0.2f to %0.2f V)",
+                   vdd, VDD_HIGH + RAIL_MARGIN, VDD_LOW, VDD_HIGH);
+        if (!(vddl >= 0.0 && vddl <= VDDL_HIGH + RAIL_MARGIN))
+            $fatal(1, "appian_pa: vddl = %0.3f V is outside 0 to %0.2f V (fitted %0.2f to %0.2f V)",
+                   vddl, VDDL_HIGH + RAIL_MARGIN, VDDL_LOW, VDDL_HIGH);
+        if (!(src_amp >= -DRIVE_HIGH && src_amp <= DRIVE_HIGH))
+            $fatal(1, "appian_pa: src_amp = %0.4f V is outside -%0.4f to %0.4f V (fitted up to +2.5 dBm available)",
+                   src_amp, DRIVE_HIGH, DRIVE_HIGH);
+        if (!(src_phase - src_phase == 0.0))
+            $fatal(1, "appian_pa: src_phase = %0.3f rad is not a finite angle", src_phase);
+
+        // a negative amplitude is its magnitude half a turn on
+        amplitude = src_amp < 0.0 ? -src_amp : src_amp;
+        phase = src_amp < 0.0 ? src_phase + PI : src_phase;
+
+        if (enable !== 1'b1 || vdd < VDD_LOW - RAIL_MARGIN || vddl < VDDL_LOW - RAIL_MARGIN) begin
+            // power-down or ramp, leakage in proportion to each rail
             out_amp = 0.0;
             out_phase = 0.0;
-            ratio = src_amp / p("pd_drive_v");
+            ratio = amplitude / p("pd_drive_v");
             idd = p("pd_idd") * vdd / p("vdd_fit");
-            iddl = p("pd_iddl") + (p("pd_iddl_driven") - p("pd_iddl")) * ratio * ratio;
+            iddl = (p("pd_iddl") + (p("pd_iddl_driven") - p("pd_iddl")) * ratio * ratio) * vddl / p("vddl_fit");
         end else begin
             // driver onto g1
-            u_drv = drv_gain() * src_amp;
+            u_drv = drv_gain() * amplitude;
             g1 = stage(u_drv, p("drv_expand"), p("drv_expand_v"), p("drv_sat_v"), p("drv_smooth"));
 
             // stack onto the load
             u_stk = p("stk_gain") * g1;
             out_amp = stage(u_stk, p("stk_expand"), p("stk_expand_v"), stk_sat(vdd), p("stk_smooth"));
-            out_phase = src_phase + p("phase_deg") * PI / 180.0
+            out_phase = phase + p("phase_deg") * PI / 180.0
                         + phase_shift(u_drv, p("drv_pm_deg"), p("drv_pm_v"))
                         + phase_shift(u_stk, p("stk_pm_deg"), p("stk_pm_v"));
 

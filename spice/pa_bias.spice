@@ -1,6 +1,6 @@
 * pa_bias: class-AB bias for M1, vbp and the rail regulator for the driver, power-down switches
 
-.subckt pa_bias vddl iref pd g1 vbp vdrv hg vss
+.subckt pa_bias vddl iref pd ref pd_rc vbp vdrv hg vss
 
 * junction areas and perimeters are left unset, so the kit's MOS models compute them
 
@@ -11,32 +11,18 @@ XRF pd pd_rc vss rppd w=0.5u l=115u b=0
 XCF pd_rc vss cap_cmim w=18u l=18u
 
 * switched rail
-* 80 um: under 45 mV drop at ss_cold, keeps iref near 0.45 V
-XSW vddl_sw pd_rc vddl vddl sg13_hv_pmos w=80u l=0.4u ng=8
+* 160 um: under 45 mV drop at ss_cold with the reference at 3 times the bench current, keeps
+* iref near 0.45 V
+XSW vddl_sw pd_rc vddl vddl sg13_hv_pmos w=160u l=0.4u ng=16
 
 * mirror, 10 um fingers
 * l=1u: low Vth keeps iref's headroom, long enough that the three outputs match
 XMD iref iref vddl_sw vddl_sw sg13_lv_pmos w=40u l=1u ng=4
-* 3 of 4 fingers: M1 draws 4.8 to 7.2 mA over the corners at 144 fingers
-XMO ref iref vddl_sw vddl_sw sg13_lv_pmos w=30u l=1u ng=3
+* 3 times the bench current into the 4 reference fingers in pa_stack, so M1 idles as with 3/4
+* of it into one finger
+XMO ref iref vddl_sw vddl_sw sg13_lv_pmos w=120u l=1u ng=12
 * 1:1 copy for vbp
 XMV copy_ref iref vddl_sw vddl_sw sg13_lv_pmos w=40u l=1u ng=4
-
-* reference for M1
-* one of M1's fingers
-XREF ref ref vss vss sg13_lv_nmos w=5u l=0.13u ng=1
-* 1 pF holds ref against the RF that comes back through Rb. Without it the diode
-* rectifies and g1 sinks by about 85 mV with 0.37 V peak on g1.
-XCR ref vss cap_cmim w=26u l=26u
-
-* feed to g1
-* 1.2 kohm typ, 1.3 kohm at wcs and 85 C: Rb (Cc + Cg1) stays near 10 ns
-* with Cc at 7 pF and Cg1 near 1.4 pF
-XRB ref g1 vss rppd w=2u l=9.2u b=0
-
-* g1 clamp
-* 2 um: holds g1 at vss, and M1 fades out over more than 10 ns
-XCL g1 pd_rc vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * vbp diode
 * It sits on the driver rail itself, so XMP's |Vgs| tracks it whatever the regulator does.
@@ -65,12 +51,12 @@ XC1 nc1 nc1 nb1 vss sg13_lv_nmos w=20u l=1u ng=2
 XC2 nc2 nc1 nb2 vss sg13_lv_nmos w=20u l=1u ng=2
 XB3 nc2 nc2 vddl_sw vddl_sw sg13_lv_pmos w=10u l=4u ng=1
 XB4 nc1 nc2 vddl_sw vddl_sw sg13_lv_pmos w=10u l=4u ng=1
-* 2.3 kohm: half rppd, a fifth rhigh, the rest rsil
-* rhigh falls at bcs and when hot, rsil rises when hot. The mix gives the fast corners about 6%
-* more rail than the slow ones and a temperature slope that the rail needs (see the string below).
-XR1 nr nr2 vss rppd w=0.5u l=2.25u b=0
-XR2 nr2 nr3 vss rhigh w=3u l=1u b=0
-XR3 nr3 vss vss rsil w=0.5u l=50u b=0
+* 1.9 kohm of rppd and 0.7 kohm of rsil, each at least 1 um wide
+* rsil rises when hot and gives the rail the temperature slope that it needs. The first cut had
+* a fifth of rhigh here, which raised the fast corners' rail, and now the cascode on XNS does
+* that work.
+XR1 nr nr3 vss rppd w=1u l=7u b=0
+XR3 nr3 vss vss rsil w=1u l=100u b=0
 
 * start-up
 * With nb1 low, XSU pulls the PMOS diode down until the loop takes over.
@@ -81,10 +67,16 @@ XSU nc2 su vss vss sg13_lv_nmos w=1u l=1u ng=1
 * driver rail target
 * The string from vdrv carries the PTAT current at balance, so vdrv sits a PTAT drop above a diode
 * at the inverter NMOS's Vgs. The inverter then keeps about 0.25 V of headroom above its own bias
-* when cold and 0.35 V when hot, whatever vddl does, which holds the stack's swing at 1.98 V and
-* still lets the rail drop out at vddl at ss_hot.
-XRS1 vdrv x vss rppd w=0.5u l=46.5u b=0
-XREP x x sx vss sg13_lv_nmos w=8u l=0.13u ng=4
+* when cold and 0.35 V when hot, which holds the stack's swing at 1.98 V and still lets the rail
+* drop out at vddl at ss_hot.
+* XREP and XMX run in weak inversion, so undegenerated their mismatch moved vdrv by 40 to 50 mV
+* sigma at ss_cold. Half of the string's resistance now sits under XREP's source, with an equal
+* resistor under XMX's, which takes about 0.2 V and leaves vdrv about 11 mV sigma. The target
+* itself does not move, because the string still holds the same resistance.
+* XREP and XMX are to be drawn interdigitated, with XRD1 and XRD2 beside each other.
+XRS1 vdrv x vss rppd w=1u l=55u b=0
+XREP x x s1 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XRD1 s1 sx vss rppd w=1u l=46.5u b=0
 * XSS opens the string once the switched rail falls, because the keeper still holds vdrv in
 * power-down. Gating it with pd instead would pull hg to vss for a moment and put the whole rail
 * on the header's gate.
@@ -95,9 +87,13 @@ XSS sx vddl_sw vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 * closes as vdrv passes its target. Below it XNS pulls hg to vss and the header is fully on.
 * XPD and XPO sit on vddl, not on the switched rail, so hg cannot forward-bias their wells in
 * power-down.
-XMX px x sx vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMX px x s2 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XRD2 s2 sx vss rppd w=1u l=46.5u b=0
 XPD px px vddl vddl sg13_lv_pmos w=10u l=2u ng=1
 XPO hg px vddl vddl sg13_lv_pmos w=10u l=2u ng=1
+* XCS holds XNS's drain near XB1's, as XC1 does for XB2. Without it XNS passed 21% more from
+* vddl = 1.08 to 1.32 V as hg rose, and the degenerated string no longer cancelled that.
+XCS nw nc1 ns vss sg13_lv_nmos w=20u l=1u ng=2
 XNS ns nb1 vss vss sg13_lv_nmos w=120u l=3u ng=12
 
 * header off in power-down
@@ -106,11 +102,11 @@ XNS ns nb1 vss vss sg13_lv_nmos w=120u l=3u ng=12
 * pulls hg to vddl within about 50 ns of the edge. XNW sits on the drain side and is wide
 * because XNS runs in weak inversion: 1.4 mV under its source cost 4% of its current and 23 mV
 * of vdrv. At 80 um vdrv moves by under 1.5 mV.
-XNW hg vddl_sw ns vss sg13_lv_nmos w=80u l=0.13u ng=16
+XNW hg vddl_sw nw vss sg13_lv_nmos w=80u l=0.13u ng=16
 XHU hg vddl_sw vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
 
 * estimated wire loads, removed once the block is drawn
-XWG g1 vss cparasitic c=20f
+XWR ref vss cparasitic c=10f
 XWB vbp vss cparasitic c=10f
 XWH hg vss cparasitic c=10f
 XWI iref vss cparasitic c=10f

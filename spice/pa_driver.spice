@@ -3,8 +3,9 @@
 .subckt pa_driver vddl rfin pd vbp vdrv hg g1 vss
 
 * input blocks, large next to the gates they drive
-XCN rfin feedback cap_cmim w=44u l=44u
-XCP rfin inp cap_cmim w=56u l=56u
+* The Metal5 plates, about 7 aF/um2 to the substrate, sit on rfin, which the source drives.
+XCN feedback rfin cap_cmim w=44u l=44u
+XCP inp rfin cap_cmim w=56u l=56u
 
 * inverter, sized at ss_cold for gain into Cc and M1's gate
 * MOS junction areas are left to the kit's models, which compute them when as and ad are 0
@@ -47,13 +48,17 @@ XMK vddl vddl vdrv vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * coupling to g1, 7 pF: Rb (Cc + Cg1) stays near 10 ns with Rb at 1.2 kohm and Cg1 near 1.4 pF
 * extracted, so the driver loses only about 1.5 dB in the divider onto g1
-XCC out g1 cap_cmim w=68u l=68u
+* Its Metal5 plate, about 41 fF to the substrate, is on out, where the inverter drives it.
+XCC g1 out cap_cmim w=68u l=68u
 
 * estimated wire loads, to remove once the block is drawn
-XW1 rfin vss cparasitic c=10f
+* rfin and out carry the Metal5 plates of XCN and XCP (48 fF) and of XCC (41 fF) besides their
+* routes. g1 holds the route from XCC to the stack's gate bus.
+XW1 rfin vss cparasitic c=60f
 XW2 feedback vss cparasitic c=5f
 XW3 in vss cparasitic c=5f
 XW4 inp vss cparasitic c=5f
-XW5 out vss cparasitic c=10f
+XW5 out vss cparasitic c=55f
+XW6 g1 vss cparasitic c=20f
 
 .ends pa_driver

@@ -1,5 +1,4 @@
-// Known answers of the model: small-signal gain, its own P1dB, enable, and efficiency against rail.
-// Prints one "check NAME pass|fail value" line a check; test_model.py reads them.
+// Known answers of the model, one "check NAME pass|fail value" line a check, or one probe input.
 
 `timescale 1ns / 1ps
 
@@ -7,8 +6,13 @@ module model_tb #(
     parameter PARAM_FILE = "model_known.params",
     parameter real EXPECT_P1DB_DBM = 0.0,
     parameter bit CHECK_P1DB_VALUE = 1'b0,
-    parameter real TEMP_C = 27.0
+    parameter real TEMP_C = 27.0,
+    parameter PROBE_INPUT = "none",
+    parameter PROBE_VALUE = "0"
 );
+
+    localparam real PI = 3.14159265358979;
+    localparam real DRIVE_HIGH = 0.8434;
 
     real src_amp, src_phase, vdd, vddl, out_amp, out_phase, idd, iddl;
     reg enable;
@@ -18,11 +22,49 @@ module model_tb #(
         .out_amp(out_amp), .out_phase(out_phase), .idd(idd), .iddl(iddl)
     );
 
-    real gain_param;
+    real gain_param, vdd_fit, vddl_fit, pd_idd, pd_iddl, pd_iddl_driven, pd_drive_v;
 
     task automatic report(input string name, input bit ok, input real value);
-        $display("check %s %s %0.6f", name, ok ? "pass" : "fail", value);
+        $display("check %s %s %0.6g", name, ok ? "pass" : "fail", value);
     endtask
+
+    function automatic real file_value(input string wanted);
+        integer fd, got;
+        string name;
+        real value;
+        bit found;
+
+        fd = $fopen(PARAM_FILE, "r");
+        while (!$feof(fd)) begin
+            got = $fscanf(fd, " %s %f\n", name, value);
+            if (got == 2 && name == wanted) begin
+                found = 1;
+                break;
+            end
+        end
+        $fclose(fd);
+        if (!found) $fatal(1, "model_tb: %s lacks %s", PARAM_FILE, wanted);
+        return value;
+    endfunction
+
+    function automatic bit finite(input real x);
+        return x - x == 0.0;
+    endfunction
+
+    function automatic bit near(input real value, input real expected, input real tolerance);
+        return value - expected <= tolerance && expected - value <= tolerance;
+    endfunction
+
+    // power-down currents of the datasheet, in proportion to each rail
+    function automatic real leak_idd(input real rail);
+        return pd_idd * rail / vdd_fit;
+    endfunction
+
+    function automatic real leak_iddl(input real rail, input real amplitude);
+        real ratio;
+        ratio = amplitude / pd_drive_v;
+        return (pd_iddl + (pd_iddl_driven - pd_iddl) * ratio * ratio) * rail / vddl_fit;
+    endfunction
 
     // transducer gain in dB at this open-circuit source amplitude
     task automatic gain_at(input real amplitude, output real gain);
@@ -34,7 +76,7 @@ module model_tb #(
     task automatic drive_for(input real wanted, output real amplitude);
         real low, high;
         low = 1e-4;
-        high = 10.0;
+        high = DRIVE_HIGH;
         for (int i = 0; i < 80; i++) begin
             src_amp = (low + high) / 2.0;
             #1;
@@ -43,12 +85,41 @@ module model_tb #(
         amplitude = (low + high) / 2.0;
     endtask
 
+    task automatic set_rails(input real stack, input real driver);
+        vdd = stack;
+        vddl = driver;
+        #1;
+    endtask
+
+    // one input set at or past the edge of its range
+    task automatic probe();
+        string input_name, text;
+        real value, zero;
+
+        input_name = PROBE_INPUT;
+        text = PROBE_VALUE;
+        zero = 0.0;
+        if (text == "nan") value = zero / zero;
+        else if (text == "inf") value = 1.0 / zero;
+        else if (text == "-inf") value = -1.0 / zero;
+        else value = text.atoreal();
+
+        $display("probe ready %0.6g", out_amp);
+        if (input_name == "vdd") vdd = value;
+        else if (input_name == "vddl") vddl = value;
+        else if (input_name == "src_amp") src_amp = value;
+        else if (input_name == "src_phase") src_phase = value;
+        else $fatal(1, "model_tb: no input %s to probe", input_name);
+        #1;
+        $display("probe passed %0.6g %0.6g %0.6g %0.6g", out_amp, out_phase, idd, iddl);
+    endtask
+
     initial begin
         real gain, amplitude, step, low, high, p1db, efficiency[3], rails[3];
-        integer fd, got;
-        string name;
-        real value;
-        bit all_off;
+        real stack, driver, first_amp, first_phase, first_idd, first_iddl, turn, worst_turn, at_edge;
+        integer bad_values, bad_off, bad_on, bad_amp, bad_current;
+        string input_name;
+        bit all_off, below;
 
         enable = 1'b1;
         src_phase = 0.0;
@@ -57,13 +128,19 @@ module model_tb #(
         src_amp = 1e-4;
         #1;
 
-        // the file's gain, read again here
-        fd = $fopen(PARAM_FILE, "r");
-        while (!$feof(fd)) begin
-            got = $fscanf(fd, " %s %f\n", name, value);
-            if (got == 2 && name == "gain_db") gain_param = value;
+        input_name = PROBE_INPUT;
+        if (input_name != "none") begin
+            probe();
+            $finish;
         end
-        $fclose(fd);
+
+        gain_param = file_value("gain_db");
+        vdd_fit = file_value("vdd_fit");
+        vddl_fit = file_value("vddl_fit");
+        pd_idd = file_value("pd_idd");
+        pd_iddl = file_value("pd_iddl");
+        pd_iddl_driven = file_value("pd_iddl_driven");
+        pd_drive_v = file_value("pd_drive_v");
 
         // small drive
         gain_at(1e-4, gain);
@@ -73,7 +150,7 @@ module model_tb #(
         amplitude = 1e-3;
         step = 10.0 ** (0.01 / 20.0);
         gain_at(amplitude, gain);
-        while (gain > gain_param - 1.0 && amplitude < 100.0) begin
+        while (gain > gain_param - 1.0 && amplitude * step < DRIVE_HIGH) begin
             amplitude = amplitude * step;
             gain_at(amplitude, gain);
         end
@@ -92,8 +169,8 @@ module model_tb #(
         // power-down
         enable = 1'b0;
         all_off = 1'b1;
-        for (int i = 0; i < 6; i++) begin
-            src_amp = 0.01 * 4.0 ** i;
+        for (int i = 0; i < 7; i++) begin
+            src_amp = 0.01 * 2.0 ** i;
             #1;
             if (out_amp != 0.0) all_off = 1'b0;
         end
@@ -114,6 +191,98 @@ module model_tb #(
         end
         report("efficiency_falls_with_rail", efficiency[0] > efficiency[1] && efficiency[1] > efficiency[2],
                efficiency[0] - efficiency[2]);
+
+        // zero supply, enabled and driven
+        src_amp = 0.1;
+        set_rails(0.0, vddl_fit);
+        report("zero_vdd_output_zero", out_amp == 0.0 && out_phase == 0.0, out_amp);
+        report("zero_vdd_idd_zero", idd == 0.0, idd);
+        report("zero_vdd_iddl_leakage", near(iddl, leak_iddl(vddl_fit, 0.1), 1e-15), iddl);
+        set_rails(vdd_fit, 0.0);
+        report("zero_vddl_output_zero", out_amp == 0.0 && out_phase == 0.0, out_amp);
+        report("zero_vddl_idd_leakage", near(idd, pd_idd, 1e-15), idd);
+        report("zero_vddl_iddl_zero", iddl == 0.0, iddl);
+        set_rails(0.0, 0.0);
+        report("zero_rails_all_zero", out_amp == 0.0 && idd == 0.0 && iddl == 0.0, idd + iddl);
+
+        // half the fitted rails, undriven
+        src_amp = 0.0;
+        set_rails(vdd_fit / 2.0, vddl_fit / 2.0);
+        report("half_rails_idd_leakage", out_amp == 0.0 && near(idd, pd_idd / 2.0, 1e-15), idd);
+        report("half_rails_iddl_leakage", out_amp == 0.0 && near(iddl, pd_iddl / 2.0, 1e-15), iddl);
+
+        // rails ramped from 0 in 10 mV steps, each alone and then together
+        src_amp = 0.1;
+        bad_values = 0;
+        bad_off = 0;
+        bad_on = 0;
+        for (int ramp = 0; ramp < 3; ramp++)
+            for (int i = 0; i <= 198; i++) begin
+                stack = ramp == 1 ? 1.8 : 0.01 * i;
+                driver = ramp == 0 ? 1.2 : ramp == 1 ? 0.01 * i * 1.32 / 1.98 : stack * 2.0 / 3.0;
+                set_rails(stack, driver);
+                if (!(finite(out_amp) && finite(out_phase) && finite(idd) && finite(iddl))
+                    || out_amp < 0.0 || idd < 0.0 || iddl < 0.0)
+                    bad_values++;
+                below = stack < 1.6 || driver < 1.06;
+                if (below && !(out_amp == 0.0 && near(idd, leak_idd(stack), 1e-15)
+                               && near(iddl, leak_iddl(driver, 0.1), 1e-15)))
+                    bad_off++;
+                if (!below && !(out_amp > 0.0 && idd > leak_idd(stack)))
+                    bad_on++;
+            end
+        report("ramp_finite_non_negative", bad_values == 0, bad_values);
+        report("ramp_leakage_below_range", bad_off == 0, bad_off);
+        report("ramp_output_in_range", bad_on == 0, bad_on);
+
+        // a negative amplitude against its magnitude, small, compressed and strongest drive
+        set_rails(1.8, 1.2);
+        bad_amp = 0;
+        bad_current = 0;
+        worst_turn = 0.0;
+        for (int i = 0; i < 3; i++) begin
+            amplitude = i == 0 ? 0.02 : i == 1 ? 0.3 : DRIVE_HIGH;
+            src_phase = 0.4;
+            src_amp = amplitude;
+            #1;
+            first_amp = out_amp;
+            first_phase = out_phase;
+            first_idd = idd;
+            first_iddl = iddl;
+            src_amp = -amplitude;
+            #1;
+            if (out_amp != first_amp || !(out_amp > 0.0)) bad_amp++;
+            if (idd != first_idd || iddl != first_iddl) bad_current++;
+            turn = out_phase - first_phase - PI;
+            if (turn < 0.0) turn = -turn;
+            if (!(turn <= worst_turn)) worst_turn = turn;
+        end
+        src_phase = 0.0;
+        report("negative_drive_amplitude", bad_amp == 0, bad_amp);
+        report("negative_drive_phase_half_turn", worst_turn <= 1e-9, worst_turn);
+        report("negative_drive_currents", bad_current == 0, bad_current);
+
+        // in power-down the drive's sign changes nothing either
+        enable = 1'b0;
+        src_amp = 0.3;
+        #1;
+        first_iddl = iddl;
+        src_amp = -0.3;
+        #1;
+        report("negative_drive_powerdown", out_amp == 0.0 && iddl == first_iddl && near(iddl, leak_iddl(1.2, 0.3), 1e-15),
+               iddl);
+        enable = 1'b1;
+
+        // rails within 20 mV outside their range still run, the stack's saturation following vdd
+        src_amp = 0.5;
+        set_rails(1.98, 1.2);
+        at_edge = out_amp;
+        set_rails(1.99, 1.33);
+        report("rail_margin_runs_high", finite(out_amp) && out_amp > at_edge, out_amp - at_edge);
+        set_rails(1.62, 1.2);
+        at_edge = out_amp;
+        set_rails(1.61, 1.07);
+        report("rail_margin_runs_low", out_amp > 0.0 && out_amp < at_edge, at_edge - out_amp);
 
         $finish;
     end

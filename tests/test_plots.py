@@ -82,8 +82,9 @@ def test_shared_rails_go_to_the_description(table):
 
 
 def test_rst_escapes_and_names_its_writer(table):
-    text = make_plots.table_rst(list(table.values()), "build/signoff/appian", "commit note")
-    assert text.startswith(".. Written by doc/plots/make_plots.py from the sign-off run in build/signoff/appian.")
+    text = make_plots.table_rst(list(table.values()), "the sign-off run of commit 1234abc, in build/signoff/appian")
+    assert text.startswith(".. Written by doc/plots/make_plots.py from the sign-off run of commit 1234abc, in\n"
+                           "   build/signoff/appian.\n\n")
     assert r"peak \|Vgs\|" in text
     assert text.count("   * - ``") == len(SPECS)
 
@@ -142,7 +143,7 @@ def test_model_agreement_table(tmp_path):
     (folder / "command.log").write_text("model_p1db_dbm = 12.25\ntransistor_p1db_dbm = 12.0\n"
                                         "p1db_error_db = 0.25\nstack_fit_error_db = 0.125\n")
     figures = make_plots.model_figures(tmp_path, "tt")
-    text = make_plots.agreement_rst({"tt": figures}, tmp_path, "note")
+    text = make_plots.agreement_rst({"tt": figures}, "the sign-off run of commit 1234abc")
     assert "   * - tt\n     - 12.25\n     - 12.00\n     - 0.25\n     - 0.12" in text
 
 
@@ -159,3 +160,59 @@ def test_model_agreement_needs_every_figure(tmp_path):
 def test_each_row_names_its_source(table):
     assert table["p1db"]["source"] == "extracted core"
     assert table["model_p1db"]["source"] == "model against the extracted core"
+
+
+# commit stamps beside the run folders
+
+def signoff_run(root, name="appian", stamp="1234abc\n"):
+    run = root / "build/signoff" / name
+    run.mkdir(parents=True)
+    if stamp is not None:
+        (root / f"build/{name}.signoff.commit").write_text(stamp)
+    return run
+
+
+def test_the_head_names_the_commit_of_the_run(tmp_path):
+    run = signoff_run(tmp_path)
+    source = make_plots.run_source(run)
+    assert source == f"the sign-off run of commit 1234abc, in {run}"
+    assert make_plots.agreement_rst({}, source).startswith(
+        ".. Written by doc/plots/make_plots.py from the sign-off run of commit 1234abc")
+
+
+def test_uncommitted_changes_wrap_inside_the_comment(tmp_path, table):
+    stamp = "1234abc, with uncommitted changes to " + ", ".join(f"spice/block_{n}.spice" for n in range(8))
+    run = signoff_run(tmp_path, stamp=stamp + "\n")
+    text = make_plots.table_rst(list(table.values()), make_plots.run_source(run))
+    head = text.split("\n\n")[0].splitlines()
+    assert len(head) > 1
+    assert head[0].startswith(".. ") and all(line.startswith("   ") for line in head[1:])
+    assert all(len(line) <= 100 for line in head)
+    assert stamp in " ".join(line[3:] for line in head)
+
+
+@pytest.mark.parametrize("stamp, message", [(None, "is missing"), ("", "is empty"), (" \n\n", "is empty"),
+                                            ("1234abc\n5678def\n", "holds 2 lines")])
+def test_a_missing_empty_or_doubled_stamp_fails(tmp_path, stamp, message):
+    run = signoff_run(tmp_path, stamp=stamp)
+    with pytest.raises(InputError, match=f"appian.signoff.commit {message}"):
+        make_plots.run_source(run)
+
+
+def test_the_core_row_names_its_own_commit_when_it_differs(tmp_path):
+    run = signoff_run(tmp_path)
+    stack = signoff_run(tmp_path, "pa_stack", "5678def\n")
+    assert make_plots.run_source(run, stack).endswith(f"swing_ratio row from the run of commit 5678def, in {stack}")
+    (tmp_path / "build/pa_stack.signoff.commit").write_text("1234abc\n")
+    assert make_plots.run_source(run, stack) == make_plots.run_source(run)
+    (tmp_path / "build/pa_stack.signoff.commit").unlink()
+    with pytest.raises(InputError, match="pa_stack.signoff.commit is missing"):
+        make_plots.run_source(run, stack)
+
+
+def test_make_plots_stops_before_writing_without_a_stamp(tmp_path, capsys):
+    run = signoff_run(tmp_path, stamp=None)
+    output = tmp_path / "out"
+    assert make_plots.main([str(run), str(output)]) == 1
+    assert "appian.signoff.commit is missing" in capsys.readouterr().err
+    assert not output.exists()

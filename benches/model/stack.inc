@@ -1,6 +1,6 @@
 * pa_stack alone behind its choke and output match, g1 driven in steps through Cc
 
-xstack drain g1 g2 g3 0 pa_stack
+xstack drain g1 g2 g3 ref pdc 0 pa_stack
 xladder vdd g2 g3 0 pa_ladder
 vdd vdd 0 {vdd}
 vchoke vdd vdd_choke 0
@@ -8,12 +8,10 @@ xmout drain vdd_choke out 0 pa_match_out
 rload out 0 50
 
 * g1 bias at the design's mirror ratio
-* A copy of pa_bias's reference path, fed with the design's current, so a slip in the
-* amplifier's own mirror does not reach this run.
+* The stack's own reference is fed with the design's current, so a slip in the amplifier's
+* mirror does not reach this run.
 iref 0 ref {ref_current}
-xref ref ref 0 0 sg13_lv_nmos w={ref_width} l=0.13u ng=1
-xcr ref 0 cap_cmim w=26u l=26u
-xrb ref g1 0 rppd w=2u l=9.2u b=0
+vpdc pdc 0 0
 
 * drive
 * The driver run's g1 waveform is played back, three harmonics of it, from a low impedance, because

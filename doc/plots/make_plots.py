@@ -5,9 +5,9 @@ import csv
 import dataclasses
 import math
 import re
-import subprocess
 import sys
 import tempfile
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -291,22 +291,23 @@ def escape(text):
     return re.sub(r"_(?=\W|$)", r"\\_", text)
 
 
-def table_head(run, commit, text, widths, headers):
+def table_head(source, text, widths, headers):
     """A generated file's first comment, its text, and the head of its list-table."""
-    lines = [f".. Written by doc/plots/make_plots.py from the sign-off run in {run}.", f"   {commit}", ""]
+    lines = textwrap.wrap(f"Written by doc/plots/make_plots.py from {source}.", 100, initial_indent=".. ",
+                          subsequent_indent="   ", break_long_words=False, break_on_hyphens=False) + [""]
     lines += [*text, ""] if text else []
     lines += [".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", ""]
     return lines + [f"   * - {headers[0]}"] + [f"     - {header}" for header in headers[1:]]
 
 
-def table_rst(rows, run, commit):
+def table_rst(rows, source):
     text = ["Each row of the Appian-Stack specification is listed with the values of one sign-off run.",
             "The least and greatest values are taken over the row's corners and mismatch samples, and",
             "the typical value is the one at tt. The stacked core is the extracted layout and the other",
             "blocks are schematics (source: extracted core). The limits are those of",
             "signoff/appian.limits.toml, model_p1db compares the real-number model with those transistors,",
             "and swing_ratio comes from the drawn core's own run against signoff/pa_stack.limits.toml."]
-    lines = table_head(run, commit, text, "13 30 9 11 11 8 10 16",
+    lines = table_head(source, text, "13 30 9 11 11 8 10 16",
                        ["Row", "What it is", "Limit", "Least", "Greatest", "Typical (tt)", "Source", "Status"])
     for row in rows:
         lines.append(f"   * - ``{row['name']}``")
@@ -318,9 +319,9 @@ def table_rst(rows, run, commit):
 AGREEMENT_FIGURES = ("model_p1db_dbm", "transistor_p1db_dbm", "p1db_error_db", "stack_fit_error_db")
 
 
-def agreement_rst(figures, run, commit):
+def agreement_rst(figures, source):
     """The model bench's own figures at every corner, from each run's command.log."""
-    lines = table_head(run, commit, [], "16 16 16 16 16",
+    lines = table_head(source, [], "16 16 16 16 16",
                        ["Corner", "Model P1dB (dBm)", "Transistor P1dB (dBm)", "Difference (dB)",
                         "Worst stack fit error (dB)"])
     for corner, values in figures.items():
@@ -336,11 +337,29 @@ def model_figures(run, corner):
     return figures
 
 
-def commit_note():
-    result = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if result.returncode != 0:
-        return "The run folder records no commit, and git could not name one."
-    return f"The run folder records no commit. git rev-parse --short HEAD gave {result.stdout.strip()} when this was written."
+def run_commit(run):
+    """The commit that make signoff or make release wrote beside build/signoff/NAME, in build/NAME.signoff.commit."""
+    path = Path(run).parent.parent / f"{Path(run).name}.signoff.commit"
+    if not path.is_file():
+        raise InputError(f"{path} is missing, so the commit of the run in {run} is unknown "
+                         "(make signoff and make release write it before each run)")
+    lines = path.read_text(errors="replace").strip().splitlines()
+    if not lines:
+        raise InputError(f"{path} is empty, so the commit of the run in {run} is unknown")
+    if len(lines) > 1:
+        raise InputError(f"{path} holds {len(lines)} lines, not one commit")
+    return lines[0].strip()
+
+
+def run_source(run, stack_run=None):
+    """'the sign-off run of commit X, in RUN', and the core's own run when its commit differs."""
+    commit = run_commit(run)
+    source = f"the sign-off run of commit {commit}, in {run}"
+    if stack_run is not None and Path(stack_run).is_dir():
+        stack_commit = run_commit(stack_run)
+        if stack_commit != commit:
+            source += f", with the {STACK_ROW} row from the run of commit {stack_commit}, in {stack_run}"
+    return source
 
 
 # figures
@@ -477,6 +496,9 @@ def main(argv=None):
     try:
         if not run.is_dir():
             raise InputError(f"{run} is no run folder")
+        stack_run = run.parent / "pa_stack"
+        source = run_source(run)
+        table_source = run_source(run, stack_run)
         corners, specs = read_limits(LIMITS)
         rails = rail_groups(corners)
 
@@ -484,7 +506,7 @@ def main(argv=None):
         pending = read_pending(PENDING)
         rows = characteristics(specs, read_values(run / "spec/values.csv"), pending, "appian",
                                run / "spec/values.csv")
-        rows.append(stack_row(run.parent / "pa_stack", pending))
+        rows.append(stack_row(stack_run, pending))
 
         # transistor runs
         power = {corner: power_curve(run / f"spec/power/{corner}/sweep.txt") for corner in CORNERS}
@@ -509,8 +531,8 @@ def main(argv=None):
         plot_efficiency(figures / "efficiency.png", [(vdd, names) for vdd, _, names in rails], by_rail, power)
         plot_vds_swing(figures / "vds_swing.png", swings)
         agreement = {corner: model_figures(run, corner) for corner in CORNERS}
-        table.write_text(table_rst(rows, run, commit_note()))
-        table.with_name("model_agreement.rst").write_text(agreement_rst(agreement, run, commit_note()))
+        table.write_text(table_rst(rows, table_source))
+        table.with_name("model_agreement.rst").write_text(agreement_rst(agreement, source))
     except (InputError, waves.MeasureError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"make_plots: {error}", file=sys.stderr)
         return 1

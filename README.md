@@ -1,14 +1,15 @@
 # Appian-Stack
 
 Appian-Stack is a 2.44 GHz class-AB power amplifier for the radio of a wearable health monitor, in
-IHP SG13G2. It delivers 9 dBm at 1 dB compression into 50 ohm from the chip's 1.8 V rail,
-although every transistor that carries RF is a 1.2 V sg13_lv device. Three identical 720 um NMOS
-are stacked in DC and RF series, so each holds roughly a third of the drain swing. A
-resistive-feedback inverter drives the bottom gate and a current mirror sets its class-AB bias from
-a 50 uA bench current. The inverter runs from its own rail vdrv, which a regulator in pa_bias holds
-at a diode's Vgs plus a PTAT drop, so the drive into the stack stops growing with vddl and the
-stack keeps its stress margin at 1.98 V. One pin powers the amplifier down while the gate ladder
-keeps the off stack's voltage divided.
+IHP SG13G2. It runs from the chip's 1.8 V rail (1.62 to 1.98 V), although every transistor that
+carries RF is a 1.2 V sg13_lv device. Its output at 1 dB compression into 50 ohm is at least 9 dBm
+down to 1.62 V, and at tt (1.8 V) it read 12.04 dBm in the release run of ea81a36 with the
+extracted core. Three identical 720 um NMOS are stacked in DC and RF series, so each holds roughly
+a third of the drain swing. A resistive-feedback inverter drives the bottom gate and a current
+mirror sets its class-AB bias from a 50 uA bench current. The inverter runs from its own rail vdrv,
+which a regulator in pa_bias holds at a diode's Vgs plus a PTAT drop, so the drive into the stack
+stops growing with vddl and the stack keeps its stress margin at 1.98 V. One pin powers the
+amplifier down while the gate ladder keeps the off stack's voltage divided.
 
 ```
         vddl                                                  vdd (1.62 to 1.98 V)
@@ -32,7 +33,7 @@ iref-|  pa_bias      |--Rb--+
 
 ## Results
 
-The datasheet, doc/datasheet.rst, holds every row with its least, greatest and typical value,
+The datasheet holds every row with its least, greatest and typical value,
 the real-number model and the typical curves. The figures below come from the same run:
 `make release` (`signoff run --release` on signoff/appian.toml, then on signoff/pa_stack.toml) on
 a clean clone of commit ea81a36, on 8 cores, right after a green run of .ci/run on that clone.
@@ -65,7 +66,7 @@ with both rails at their maximum (vdd 1.98 V, vddl 1.32 V).
 | Swing ratio at P1dB (signoff/pa_stack.toml) | <= 1.4 | 1.132 | | | | | extracted | met |
 
 The model's own P1dB was 12.16, 10.05, 9.62, 12.87 and 12.95 dBm against the transistors'
-12.04, 9.91, 9.48, 12.54 and 12.72 dBm (doc/model_agreement.rst). The planted mirror slip was
+12.04, 9.91, 9.48, 12.54 and 12.72 dBm (datasheet, Real-number model). The planted mirror slip was
 caught at ss_cold, where the two moved 0.78 dB apart, and the Cc slip by the gain row. In the
 .ci/run of ea81a36 and in the release run after it, signoff/appian.toml and signoff/pa_stack.toml
 both ended SIGNOFF PASS with signoff/pending empty, and no testbench drew the transient-fallback
@@ -75,12 +76,14 @@ The power-down current is read 1 us after pd rises with the stress drive still o
 pa_bias now pulls the header's gate to vddl within about 50 ns, cuts the comparator's pull-down off
 it and ties vbp to vdrv, so the inverter's PMOS is off as well. The powerdown bench prints hg and
 vdrv over its window. At ff_hot it read 12.6 uA with the drive on (11.8 uA with it off),
-hg at 1.320 V and vdrv at 0.880 V. The figures at every corner are in doc/design_notes.rst.
+hg at 1.320 V and vdrv at 0.880 V. The figures at every corner are in the design notes (Driver
+rail regulator).
 
 The output match now has second-harmonic traps at the drain and at the load, a 3.4 nH choke and a
 100 pF DC block, so both stretch rows are met. Their Q = 10 is taken at 4.88 GHz, where they work.
 With the trap Q taken at 2.44 GHz instead, efficiency at tt reads 34.1% and the second harmonic
--29.5 dBc at tt, so both stretch rows would be missed (doc/design_notes.rst).
+-29.5 dBc at tt, so both stretch rows would be missed (design notes, Output match and the second
+harmonic).
 
 ## Ports
 
@@ -112,33 +115,49 @@ fresh machine of this kind:
     make test
 
 `make test` runs the measurement scripts' tests (pytest), builds the stacked core's layout, then
-runs `signoff run` on every configuration in signoff/, whole and side by side, prints each one's
-output as it ends, and prints signoff/pending. `make release` runs `signoff run --release` on
-every configuration, one after the other, which fails while any item is open. The
-core is simulated from its drawn layout, so `make layout` (Magic and KLayout) writes
-build/pa_stack.gds and build/pa_stack_extracted.spice before any sign-off run; the latter is
-Magic's extraction with each device's fingers merged into one instance. The tests also run the
-real-number model in Icarus against known answers (tests/test_model.py). CI runs .ci/run, which
-installs what is missing (Icarus too) and calls `make test`.
+runs `signoff run` on every configuration in signoff/, whole and side by side, prints each run's
+output once it and the runs listed before it have ended, and prints signoff/pending. `make release`
+runs `signoff run --release` on every configuration, one after the other, and stops at the first
+that fails, which it does while any item is open. Both write the commit of each run, with any
+uncommitted changes to the design's folders, to build/NAME.signoff.commit just before it starts,
+since signoff empties the run folder build/signoff/NAME. The core is simulated from its drawn
+layout, so `make layout` (Magic and KLayout) writes build/pa_stack.gds and
+build/pa_stack_extracted.spice before any sign-off run; the latter is Magic's extraction with each
+device's fingers merged into one instance. The tests also run the real-number model in Icarus
+against known answers (tests/test_model.py). CI runs .ci/run, which installs what is missing
+(Icarus too) and calls `make test`.
 
 While designing, `make sim BENCH=power CORNER=tt` runs one testbench at one corner, and
 `make sim BENCH=model CORNER=tt` fits the model there and compares it with the transistors. After
 a sign-off run, `make plots` rewrites the datasheet's curves, doc/characteristics.rst and
-doc/model_agreement.rst from build/signoff/appian. Three longer runs stay outside CI and rewrite
-their records: `make step-compare` runs the power and powerdown
-benches against their earlier and longer step lengths (doc/step_compare.txt), `make crossings`
-runs each block's shortest testbench at the range crossings of crossings/appian.toml
-(doc/crossings.txt), and `make layout-png` redraws doc/pa_stack_layout.png.
+doc/model_agreement.rst from build/signoff/appian, and names that run's commit in the head of both
+files. It stops if the commit was not recorded. Three longer runs stay outside CI and rewrite
+their records: `make step-compare` runs the power and powerdown benches against their earlier and
+longer step lengths (doc/step_compare.txt), `make crossings` runs each block's shortest testbench
+at the range crossings of crossings/appian.toml (doc/crossings.txt), and `make layout-png` redraws
+doc/pa_stack_layout.png. The first two write the commit of their run into the record's head.
 
-The run of .ci/run behind the Results, on a clean clone of ea81a36 with an empty HOME and
-nothing else on the machine, took 1933 s (32 minutes 13 seconds) of wall time on 8 cores, so
-the 30-minute aim is missed by about 2 minutes. The spec check of signoff/appian.toml took
-1563 s and its planted faults 353 s, most of which is the mirror slip's five model runs, which
-signoff ran four at a time. signoff/pa_stack.toml ran beside it, and its spec check took 177 s.
-Each testbench's runs in the spec check of an earlier run of .ci/run, on a clean clone of
-83b4aa2 with the same circuits and benches, took the times below, read from the first and last
-file of each run folder. Each run is one ngspice thread and signoff ran eight at a time on 8
-cores, so these are close to CPU times.
+CI aims at 30 minutes of wall time on 8 cores. These runs of .ci/run were recorded, each on a
+clean clone of its commit:
+
+| Commit | Wall time | Beside it |
+|---|---|---|
+| 51876d1 | 1802 s (30 min 2 s) | not recorded |
+| 651d1ff | 2935 s (48 min 55 s) | make step-compare on 4 cores |
+| a79cb39 | 1815 s (30 min 15 s) | one simulation of make step-compare, for the first 2 minutes |
+| 0238cf7 | 1927 s (32 min 7 s) | an aborted run's eight simulations, for the first 20 s |
+| 493d57c | 1907 s (31 min 47 s) | nothing |
+| 83b4aa2 | 2116 s (35 min 16 s) | not recorded |
+| ea81a36 | 1933 s (32 min 13 s) | nothing |
+
+The run of ea81a36 is the one behind the Results, and the design review's row D5 tells what changed
+between the runs. The spec check cannot end much before 1400 s, because its last run is the
+powerdown run at ff_hot, which signoff starts after the mismatch samples and which takes about 300
+s.
+
+Each testbench's runs in the spec check of 83b4aa2 took the times below, read from the first and
+last file of each run folder. Each run is one ngspice thread and signoff ran eight at a time, so
+these are close to CPU times.
 
 | Testbench | Runs | Time, all runs (s) | Each (s) |
 |---|---|---|---|
@@ -149,13 +168,6 @@ cores, so these are close to CPU times.
 | startup | 5 | 29 | 6 |
 | loop | 5 | 4 | 1 |
 | sparam | 5 | 2 | 0.4 |
-
-That run took 2116 s (spec check 1395 s, faults 511 s, signoff/pa_stack.toml 182 s after it),
-with the model bench running its decks one after another and the configurations one after the
-other. The last run to end in the spec check is the powerdown run at ff_hot for the power-down
-current, which signoff starts after the mismatch samples and which takes about 300 s, so the
-spec check cannot end much before 1400 s on 8 cores. The earlier design, before the power-down
-switches and the harmonic traps, took 1815 to 1927 s in three runs of .ci/run.
 
 ## Files
 
