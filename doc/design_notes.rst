@@ -647,6 +647,62 @@ amplifier starves at 1.08 V, which suits drop-out, but its output stops about 0.
 and could not lift the header's gate far enough at ff_hot. The comparator that replaced it swings
 from vss to vddl.
 
+Slow corners over mismatch
+--------------------------
+
+**One chip in seven under 9 dBm at ss_cold.** make mismatch on 1fa82c0 (doc/mismatch.txt, power
+at ss_cold and ss_hot with their own rails, 20 samples each, pa_stack extracted) gave P1dB from
+8.81 to 10.25 dBm at ss_cold (sigma 0.45 dB, three samples under 9 dBm) and from 9.22 to 9.71 dBm
+at ss_hot. The low samples have either a low driver rail (0.914 to 0.937 V against 0.981 V
+nominal) or a high stack current (5.64 mA against 5.02 mA), and both cost compression. Two causes
+were measured in scratch operating points of the whole amplifier (schematic blocks, ss_cold,
+200 mismatch seeds, ngspice seeds 1 to 200): vdrv moved by 47.4 mV sigma and M1's idle current
+by 8.3%.
+
+**The rail's target.** XREP and XMX run in weak inversion at about 18 uA, so a few mV between
+them change the string's current by several percent, and the whole 0.44 V PTAT drop with it.
+Three attempts, each judged first in the same operating points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - vdrv sigma, ss_cold
+     - What else moved
+   * - 1: string, comparator and XNS four times wider at four times the current
+     - 32.9 mV
+     - targets within 8 mV of the first cut, 0.2 mW more from vddl. The kit gives every instance
+       its own 2 nm of L, which no width averages, so sigma stays near 25 to 30 mV even at eight
+       times the width.
+   * - 2: half the string's resistance moved under XREP's source, an equal resistor under XMX's
+     - 11.9 mV
+     - the rail rose 79 mV at tt, 168 and 206 mV at ff_cold and ff_hot, and 83 mV at ss_cold from
+       vddl = 1.08 to 1.32 V, enough to break the stress rows
+   * - 3: as 2, with a cascode (XCS) on XNS and the PTAT resistor of rppd and rsil alone (kept)
+     - 11.4 mV
+     - targets within 7 mV of the first cut at tt, ss_cold and ss_hot, 39 mV higher at ff_cold,
+       17 mV at ff_hot and 37 mV at ss_cold with 1.32 V
+
+Ammeters in the comparator (scratch) explained attempt 2. From vddl = 1.08 to 1.32 V at ss_cold
+XNS passed 21% more current as hg rose from 0.38 to 0.66 V, and in the first cut XMX's own
+drain-voltage dependence, which raised its share from 0.86 to 1.10 of the string's current as its
+drain followed vddl, cancelled that. The same dependence gave the fast corners their lower rail.
+Degeneration removes it together with the mismatch, so the cascode now takes XNS's dependence
+away, and dropping the rhigh part of the PTAT resistor (which raised the fast corners' rail by
+about 6%) takes most of the fast corners back. The remaining rise at 1.32 V costs stress, which
+signoff sim power at 1.98 V and 1.32 V on 00a868d read as 1.2655 V at ss_cold (1.247 V in the
+release run of ea81a36) and 1.2513 V at ff_hot (1.247 V), both under the 1.28 V budget.
+
+**M1's reference.** XREF was one 5 um finger in pa_bias. It is now four fingers in pa_stack, two
+at each end of M1's row with a dummy outside each, fed with three times the bench current, so
+the pair's centroid is the array's and the reference shares M1's ground strap and heat. In the
+same operating points M1's idle current moved by 5.5% sigma (8.3% before). The rest is mostly
+the kit's per-instance L, which a merged extraction draws once for all of M1.
+
+**The switched rail.** With three times the bench current into the reference the 80 um rail
+switch dropped 0.10 V at ss_cold, which lowered the PTAT core's headroom and the rail by 12 mV.
+It is 160 um now (vddl_sw 1.038 V at ss_cold).
+
 Layout and extraction
 ---------------------
 
