@@ -6,8 +6,8 @@ IHP SG13G2. It delivers 9 dBm or more at 1 dB compression into 50 ohm from a 1.6
 rail, although every transistor that carries RF is a 1.2 V sg13_lv device. Three identical 720 um
 NMOS are stacked in DC and RF series with falling gate shunts (6 pF on g2, 0.54 pF on g3), so each
 holds about a third of the drain swing. A resistive-feedback inverter on its own regulated rail
-drives the bottom gate through 7 pF, and a 1:144 mirror fed with 3/4 of the 50 uA bench current
-sets M1's class-AB bias. One pin powers the amplifier down, and the gate ladder keeps the off
+drives the bottom gate through 7 pF. M1's class-AB bias comes from four reference fingers drawn at
+the ends of its own row (a 1:36 mirror), fed with three times the 50 uA bench current. One pin powers the amplifier down, and the gate ladder keeps the off
 stack's voltage divided.
 
 ::
@@ -94,7 +94,15 @@ Absolute maximum ratings
 The device limit was checked at both rails' maximum with the drive 3 dB past each corner's own
 input P1dB, in power-down with that drive still applied, and over 40 mismatch samples at the
 fast corners. The highest peak over every such run is in the characteristics table (rows stress,
-stress_powerdown and stress_mismatch). No run went past these ratings.
+stress_powerdown and stress_mismatch). No sign-off run went past these ratings.
+
+Part of M3's margin comes from the choke fixture. Its Q = 10 is a 5.2 ohm series resistance at DC
+as well, which drops the drain's average by about 45 mV at compression. With a choke of twice the
+Q (2.6 ohm), a scratch signoff sim of the power testbench at 1.98 V and 1.32 V on 00a868d put M3
+at 1.383 V at ss_cold, past the 1.32 V rating, and every other corner at 1.267 V or less (tt
+1.253, ss_hot 1.267, ff_cold 1.258 and ff_hot 1.258 V). An application with a better choke must
+therefore add about 3 ohm of DC resistance in the stack's feed, or hold the drive at ss_cold
+and 1.98 V further under input P1dB + 3 dB.
 
 Operating conditions
 --------------------
@@ -147,10 +155,9 @@ The corners are tt (1.8 V, 1.2 V, 27 C), ss_cold and ss_hot (ss devices, wcs pas
 Electrical characteristics
 --------------------------
 
-The table below comes from ``make release``, which ran ``signoff run --release`` on
-signoff/appian.toml and then (for swing_ratio) on signoff/pa_stack.toml on a clean clone of commit
-ea81a36, right after a green run of .ci/run there. Both ended SIGNOFF PASS with signoff/pending
-empty, and ``make plots`` wrote the table from that run. Every figure was simulated with pa_stack from its drawn layout (Magic's
+The table below comes from the sign-off run inside .ci/run on a clean clone of commit e4bcbb9
+(``signoff run`` on signoff/appian.toml and, for swing_ratio, on signoff/pa_stack.toml). Both ended
+SIGNOFF PASS with signoff/pending empty, and ``make plots`` wrote the table from that run. Every figure was simulated with pa_stack from its drawn layout (Magic's
 capacitance extraction) and the other blocks from their schematics, except model_p1db, which
 compares the real-number model with those transistors. signoff labels the rows of
 signoff/appian.toml "schematic" because not every block there is extracted. Stretch rows gate
@@ -269,7 +276,7 @@ through the knee, V_sat = k (vdd - V_knee), so output power and efficiency again
 table. The two gains multiply to sqrt(G)/2, where G is the small-signal transducer gain. The
 output phase adds the small-signal phase of S21 and, for each stage, a shift that rises as
 (u/u_p)^2 / (1 + (u/u_p)^2). The stack current is the idle current at the design's mirror ratio
-(K = 144, 3/4 of the 50 uA bench current, times the fitted DIBL factor), the ladder's current in
+(K = 36, three times the 50 uA bench current, times the fitted DIBL factor), the ladder's current in
 proportion to vdd, and terms in the load amplitude, its square and the clipped part of the
 stack's drive. The driver and bias current is quadratic in g1. With enable low the output is
 exactly zero and the rails draw the power-down currents above, the vddl one rising with the square
@@ -308,17 +315,19 @@ The agreement at each corner, from the model bench of the same sign-off run:
 .. include:: model_agreement.rst
 
 Because the stack run is biased at the design's mirror ratio, a slipped mirror in the amplifier
-moves the transistors but not the model. The planted fault mirror_ratio_slip (a two-finger
-reference, so K = 72) is caught by this row at ss_cold. In the same sign-off run the transistors'
-P1dB rose to 10.91 dBm there while the model stayed at 10.13 dBm, 0.78 dB apart. At the other
-corners the two stayed 0.10 to 0.45 dB apart, because the stack saturates against the rail there
-whatever its bias.
+moves the transistors but not the model. The planted fault mirror_ratio_slip (the mirror output
+into M1's reference drawn with 6 fingers instead of 12, so M1 idles at about half its current) is
+caught by this row at ss_cold and ss_hot. In the sign-off run of e4bcbb9 the transistors' P1dB
+rose to 10.97 dBm at ss_cold while the model stayed at 10.16 dBm, 0.81 dB apart, and 0.51 dB apart
+at ss_hot. At the other corners the two stayed 0.14 to 0.19 dB apart, because the stack saturates
+against the rail there whatever its bias.
 
 The model has known limits. The driver's saturation does not depend on vddl in the model,
 because the regulator holds vdrv, so a file fitted at 1.2 V does not follow the rail where the
 regulator drops out at a lower vddl. Each file is fitted at its own corner's vddl, so the sign-off
 comparison is not affected. The current terms are fitted through compression. In the model
-bench of the same run the vdd current reads 0.40 to 1.03 mA high at -30 and -24 dBm, up to
+bench of the release run of ea81a36, before the bias changes of e4bcbb9 (not read again since),
+the vdd current read 0.40 to 1.03 mA high at -30 and -24 dBm, up to
 1.52 mA high at -13 and -10 dBm (ff_cold), and within 0.8 mA of the transistors from -8.5 dBm up
 to compression, at all five corners. A parameter file serves only its own corner and
 temperature. Below the rails' ranges the model has no fit, so it does not follow the amplifier

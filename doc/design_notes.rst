@@ -114,7 +114,9 @@ cost about 3 points of the match's efficiency. The efficiency is limited by the 
 (it delivers about 77% of the drain's fundamental power, the choke taking 7.2%, LS 4.7%, the traps
 8% and CD 2.9%) and by the load line, which M3 at ss_cold with 1.98 V caps. Part of M3's margin
 comes from the choke's DC drop, which exists because the fixture gives the choke its RF
-resistance at DC as well.
+resistance at DC as well. A choke of twice the Q (2.6 ohm) in a scratch copy of 00a868d, run
+with signoff sim power at 1.98 V and 1.32 V at the five corners, put M3 at 1.383 V at ss_cold and
+the other corners at 1.253 to 1.267 V, so the stress rows hold only with the fixture's loss.
 
 Bias
 ----
@@ -702,6 +704,15 @@ the kit's per-instance L, which a merged extraction draws once for all of M1.
 **The switched rail.** With three times the bench current into the reference the 80 um rail
 switch dropped 0.10 V at ss_cold, which lowered the PTAT core's headroom and the rail by 12 mV.
 It is 160 um now (vddl_sw 1.038 V at ss_cold).
+
+**The drawn wiring's resistance costs P1dB at ss_hot.** The capacitance-only sign-off cannot show
+it, so one power run at ss_hot was made in a scratch copy with pa_stack extracted with
+resistance on vss, g1 and the drain (Magic extresist): 8.29 dBm and 24.7% efficiency, against
+9.47 dBm and 28.6% for the capacitance-only core in the same scratch setup. The vss straps on
+TopMetal1 and TopMetal2 bring M1's farthest source to 0.27 ohm from the core's one ground pin
+(2.04 ohm on the old Metal2 plate), so most of the loss is expected in the gate buses or the
+drain, but the split was not measured to the end. The limit holds in the sign-off only because
+its extraction carries no resistance.
 
 Layout and extraction
 ---------------------

@@ -7,8 +7,9 @@ sign-off limits (R1 to R15), and a second pass over the same design added S1 to 
 transistors was then read and run again at ss_hot and tt (D1 to D5). The regulated driver rail that
 answered D1 and D2 was checked by hand arithmetic alone before it went in (V1 to V6), and the
 real-number model's structure was checked the same way before the model was written (M1 to M5).
-Last, the signed-off design was run again on a clean clone, and at ff_hot with ammeters in a
-scratch copy (P1 and P2).
+The signed-off design was run again on a clean clone, and at ff_hot with ammeters in a scratch
+copy (P1 and P2). Last, the released design was run over mismatch at the slow corners and its
+netlists were read with the kit's sheet resistance and capacitance (L1 to L3 and L5).
 
 The table keeps each finding that held, how the design answers it now, and the testbench or test
 that covers it. "signoff run" means the whole sign-off of signoff/appian.toml, where every row is
@@ -184,7 +185,9 @@ characteristics.
        was missed by up to about 2 minutes. With the power-down switches and the harmonic traps
        it took 35 min 16 s (83b4aa2). The model bench now runs its independent decks four at a
        time and the two configurations run side by side, which brought it to 32 min 13 s
-       (ea81a36), still over the aim.
+       (ea81a36), still over the aim. With the drawn reference and the degenerated rail comparator it
+       took 41 min 8 s (e4bcbb9), with scratch runs on up to 2 cores beside it at times, so the
+       aim is missed by about 11 minutes.
      - the table of CI runs in the README; make step-compare.
    * - V1
      - critical
@@ -293,5 +296,56 @@ characteristics.
      - The two nets are the rppd bodies of the gate stoppers, which the kit's Magic rules give
        capacitance without a terminal. The layout script drops those capacitors, which the rppd
        model already accounts for.
-     - No transient-fallback note in the CI run; signoff/pa_stack.toml still passes DRC, LVS and
-       its layout fault.
+     - No transient-fallback note in the CI run of ea81a36; signoff/pa_stack.toml still passes DRC,
+       LVS and its layout fault. In the CI run of e4bcbb9 the note came back for sparam and loop at
+       ss_cold alone. There the matrix is not singular, but gmin and source stepping fail to
+       converge with the new bias and the drawn reference, and the schematic core converges by
+       gmin stepping. The cause is not yet found.
+   * - L1
+     - major
+     - ss_hot: M1 carries about 22 mA of fundamental, so each ohm of vss shared between M1's
+       sources and the other blocks' references takes about 22 mV off g1, about 0.5 dB of P1dB.
+       M1's vss plate was Metal2 alone, about 3.2 by 74 um (2.0 to 2.4 ohm end to end), with vias
+       up only under C2, and a capacitance-only extraction cannot show it.
+     - Via stacks along M1's whole row take the plate up to TopMetal1 and TopMetal2, and the core
+       has one vss pin at the strap's left end, beside g1's way out, where the other blocks'
+       grounds return. M1's reference is in the core on the same strap (L2).
+     - Resistance from the drawn straps with the kit's Magic sheet and via figures (scratch
+       script): the farthest M1 source 0.27 ohm and the reference pairs 0.28 and 0.30 ohm to the
+       pin, against 2.04 ohm on the Metal2 plate before. One scratch power run at ss_hot with a
+       resistive extraction of the core (Magic extresist on vss, g1 and the drain) read 8.29 dBm
+       and 24.7%, against 9.47 dBm and 28.6% for the capacitance-only core in the same setup. How
+       that loss splits between vss, the gate buses and the drain was not settled, so this case is
+       open beside the capacitance-only sign-off.
+   * - L2
+     - major
+     - XREF, one 5 um finger in pa_bias, set M1's 144 fingers: about 4.8 mV of sigma(Vth), 8.3%
+       sigma of M1's idle current at ss_cold in scratch operating points over 200 mismatch seeds,
+       and no simulation saw its distance from M1, its diffusion or M1's heat.
+     - Four fingers in pa_stack, two at each end of M1's row in its orientation with a dummy
+       outside each, fed with three times the bench current. XRB, XCR and the hv clamp moved with
+       it, so g1's RF stays inside the core. M1's idle current now moves by 5.5% sigma in the same
+       operating points, most of the rest from the kit's per-instance L.
+     - make mismatch before and after (doc/mismatch.txt); signoff/pa_stack.toml (DRC, LVS); the
+       fault mirror_ratio_slip now halves the mirror output into the reference.
+   * - L3
+     - critical
+     - ss_cold: XREP and XMX, 8 um in weak inversion, moved vdrv by 47 mV sigma (scratch operating
+       points, 200 seeds). make mismatch on 1fa82c0 read 8.81 to 10.25 dBm over 20 samples, three
+       under 9 dBm, with the low samples at the lowest vdrv.
+     - Half of the string's resistance under XREP's source and an equal resistor under XMX's, a
+       cascode on the comparator's PTAT sink XNS, and a PTAT resistor of rppd and rsil alone, so
+       the targets stay near the first cut's (design notes, slow corners over mismatch). vdrv
+       now moves by 11.4 mV sigma. make mismatch on 00a868d read 9.44 to 10.39 dBm at ss_cold
+       (sigma 0.24 dB against 0.45 dB) and 9.17 to 9.81 dBm at ss_hot, every sample over 9 dBm.
+     - make mismatch (doc/mismatch.txt); loop at every corner shows the rail loop's margin; the
+       stress rows at 1.98 V.
+   * - L5
+     - minor
+     - cap_cmim's Metal5 plate has about 7 aF/um2 to the substrate, about 41 fF for Cc, and it sat
+       on g1, twice the 20 fF that the wire load allowed for the whole net (about -0.04 dB per
+       40 fF at ss_hot).
+     - XCC's Metal5 plate is on the inverter's output and those of XCN and XCP on rfin. The
+       driver's estimated wire loads now hold the plates (out 55 fF, rfin 60 fF) and a 20 fF
+       route on g1.
+     - sparam and power at ss_hot in the sign-off run.

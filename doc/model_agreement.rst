@@ -1,5 +1,5 @@
-.. Written by doc/plots/make_plots.py from the sign-off run of make release in a clean clone of
-   ea81a36 (its build/signoff/appian). HEAD here was 18c9dad, which changes only documents after it.
+.. Written by doc/plots/make_plots.py from the sign-off run of commit e4bcbb9, in
+   build/signoff/appian.
 
 .. list-table::
    :header-rows: 1
@@ -11,27 +11,27 @@
      - Difference (dB)
      - Worst stack fit error (dB)
    * - tt
-     - 12.16
+     - 12.12
      - 12.04
-     - 0.12
-     - 0.22
+     - 0.08
+     - 0.23
    * - ss_cold
-     - 10.05
-     - 9.91
-     - 0.14
-     - 0.22
+     - 10.06
+     - 9.98
+     - 0.08
+     - 0.23
    * - ss_hot
-     - 9.62
+     - 9.55
      - 9.48
-     - 0.13
-     - 0.20
+     - 0.07
+     - 0.22
    * - ff_cold
-     - 12.87
-     - 12.54
-     - 0.33
+     - 13.22
+     - 13.00
+     - 0.23
      - 0.21
    * - ff_hot
-     - 12.95
-     - 12.72
-     - 0.23
-     - 0.18
+     - 13.00
+     - 12.80
+     - 0.20
+     - 0.19

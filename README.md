@@ -34,9 +34,8 @@ iref-|  pa_bias      |--Rb--+
 ## Results
 
 The datasheet holds every row with its least, greatest and typical value,
-the real-number model and the typical curves. The figures below come from the same run:
-`make release` (`signoff run --release` on signoff/appian.toml, then on signoff/pa_stack.toml) on
-a clean clone of commit ea81a36, on 8 cores, right after a green run of .ci/run on that clone.
+the real-number model and the typical curves. The figures below come from the same run, the
+sign-off inside .ci/run on a clean clone of commit e4bcbb9, on 8 cores, with an empty HOME.
 The source column says what was simulated. "Extracted" means pa_stack from its drawn
 layout (Magic's capacitance extraction, merged fingers) with the other blocks from their
 schematics; signoff's own table calls these rows "schematic" because not every block is
@@ -46,37 +45,42 @@ with both rails at their maximum (vdd 1.98 V, vddl 1.32 V).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output P1dB (dBm) | >= 9 | 12.04 | 9.91 | 9.48 | 12.54 | 12.72 | extracted | met |
-| Drain efficiency at P1dB (%) | >= 25 | 35.2 | 30.4 | 28.7 | 33.7 | 34.9 | extracted | met |
+| Output P1dB (dBm) | >= 9 | 12.04 | 9.98 | 9.48 | 13.00 | 12.80 | extracted | met |
+| Drain efficiency at P1dB (%) | >= 25 | 35.2 | 30.6 | 28.8 | 35.6 | 35.2 | extracted | met |
 | Drain efficiency at P1dB, typical, stretch (%) | >= 35 | 35.2 |  |  |  |  | extracted | met, stretch |
-| Second harmonic at P1dB, stretch (dBc) | <= -30 | -32.4 | -31.8 | -31.4 | -32.9 | -32.0 | extracted | met, stretch |
-| Total power at P1dB (mW) | <= 72 | 50.3 |  |  |  |  | extracted | met |
-| Peak device voltage, 3 dB past input P1dB, 1.98/1.32 V (V) | <= 1.32 | 1.222 | 1.247 | 1.192 | 1.229 | 1.247 | extracted | met |
-| The same in power-down, drive on (V) | <= 1.32 | 1.222 | 1.247 | 1.192 | 1.229 | 1.247 | extracted | met |
-| The same over 20 mismatch samples at each fast corner (V) | <= 1.32 | | | | 1.165 to 1.267 (all 40) | | extracted | met |
-| Transducer gain at 2.44 GHz (dB) | >= 12 | 19.0 | 18.2 | 17.2 | 19.7 | 19.9 | extracted | met |
-| Least Rollett K, 0.1 to 10 GHz | > 1 | 21.4 | 23.4 | 25.6 | 19.5 | 19.3 | extracted | met |
+| Second harmonic at P1dB, stretch (dBc) | <= -30 | -32.4 | -31.8 | -31.4 | -33.2 | -32.1 | extracted | met, stretch |
+| Total power at P1dB (mW) | <= 72 | 50.5 |  |  |  |  | extracted | met |
+| Peak device voltage, 3 dB past input P1dB, 1.98/1.32 V (V) | <= 1.32 | 1.230 | 1.266 | 1.192 | 1.250 | 1.251 | extracted | met |
+| The same in power-down, drive on (V) | <= 1.32 | 1.230 | 1.266 | 1.192 | 1.250 | 1.251 | extracted | met |
+| The same over 20 mismatch samples at each fast corner (V) | <= 1.32 | | | | 1.223 to 1.260 (all 40) | | extracted | met |
+| Transducer gain at 2.44 GHz (dB) | >= 12 | 18.8 | 18.0 | 17.0 | 19.9 | 19.8 | extracted | met |
+| Least Rollett K, 0.1 to 10 GHz | > 1 | 22.2 | 24.3 | 26.6 | 19.8 | 19.9 | extracted | met |
 | Largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.751 | 0.751 | 0.751 | 0.751 | 0.751 | extracted | met |
-| Loop modulus margin, least of driver and rail loops | >= 0.5 | 0.867 | 0.878 | 0.916 | 0.846 | 0.861 | extracted | met |
-| Idle output after enable, no input (dBm) | <= -50 | -127.4 | -118.4 | -136.8 | -126.5 | -125.4 | extracted | met |
-| Power-down current, both rails, 1 us after the edge (uA) | <= 20 |  |  |  |  | 12.6 | extracted | met |
-| Output at the stated drive (-5 dBm), enabled from power-down (dBm) | >= 9 | 12.28 | 10.66 | 9.99 | 12.98 | 13.03 | extracted | met |
-| Start-up settling (ns) | <= 2000 | 1164 | 1308 | 1369 | 1050 | 1031 | extracted | met |
-| Model P1dB against the transistors (dB) | <= 0.5 | 0.12 | 0.14 | 0.13 | 0.33 | 0.23 | model against extracted | met |
-| Swing ratio at P1dB (signoff/pa_stack.toml) | <= 1.4 | 1.132 | | | | | extracted | met |
+| Loop modulus margin, least of driver and rail loops | >= 0.5 | 0.868 | 0.882 | 0.917 | 0.846 | 0.863 | extracted | met |
+| Idle output after enable, no input (dBm) | <= -50 | -129.0 | -117.4 | -144.9 | -133.7 | -129.9 | extracted | met |
+| Power-down current, both rails, 1 us after the edge (uA) | <= 20 |  |  |  |  | 12.5 | extracted | met |
+| Output at the stated drive (-5 dBm), enabled from power-down (dBm) | >= 9 | 12.22 | 10.65 | 9.94 | 13.26 | 13.04 | extracted | met |
+| Start-up settling (ns) | <= 2000 | 1141 | 1296 | 1371 | 1023 | 1043 | extracted | met |
+| Model P1dB against the transistors (dB) | <= 0.5 | 0.08 | 0.08 | 0.07 | 0.23 | 0.20 | model against extracted | met |
+| Swing ratio at P1dB (signoff/pa_stack.toml) | <= 1.4 | 1.133 | | | | | extracted | met |
 
-The model's own P1dB was 12.16, 10.05, 9.62, 12.87 and 12.95 dBm against the transistors'
-12.04, 9.91, 9.48, 12.54 and 12.72 dBm (datasheet, Real-number model). The planted mirror slip was
-caught at ss_cold, where the two moved 0.78 dB apart, and the Cc slip by the gain row. In the
-.ci/run of ea81a36 and in the release run after it, signoff/appian.toml and signoff/pa_stack.toml
-both ended SIGNOFF PASS with signoff/pending empty, and no testbench drew the transient-fallback
-note for its operating point.
+The model's own P1dB and the transistors' are in the datasheet (Real-number model). The planted
+mirror slip was caught at ss_cold and ss_hot, where the two moved 0.81 and 0.51 dB apart, and the
+Cc slip by the gain row. signoff/appian.toml and signoff/pa_stack.toml both ended SIGNOFF PASS
+with signoff/pending empty. The sparam and loop runs at ss_cold drew signoff's transient-fallback
+note for their operating point: there gmin and source stepping do not converge on the new bias,
+although no net floats (design review, P2).
+
+Over mismatch the slow corners are a recorded run outside CI, `make mismatch`
+(doc/mismatch.txt). On e4bcbb9's circuits (run on 00a868d) every one of 20 samples at ss_cold
+read 9.44 to 10.39 dBm (sigma 0.24 dB) and at ss_hot 9.17 to 9.81 dBm, where the released design
+read 8.81 to 10.25 dBm at ss_cold with three samples under 9 dBm.
 
 The power-down current is read 1 us after pd rises with the stress drive still on. In power-down
 pa_bias now pulls the header's gate to vddl within about 50 ns, cuts the comparator's pull-down off
 it and ties vbp to vdrv, so the inverter's PMOS is off as well. The powerdown bench prints hg and
-vdrv over its window. At ff_hot it read 12.6 uA with the drive on (11.8 uA with it off),
-hg at 1.320 V and vdrv at 0.880 V. The figures at every corner are in the design notes (Driver
+vdrv over its window. At ff_hot it read 12.5 uA with the drive on (11.7 uA with it off),
+hg at 1.320 V and vdrv at 0.880 V, in the run above. The figures at every corner are in the design notes (Driver
 rail regulator).
 
 The output match now has second-harmonic traps at the drain and at the load, a 3.4 nH choke and a
@@ -131,11 +135,13 @@ While designing, `make sim BENCH=power CORNER=tt` runs one testbench at one corn
 `make sim BENCH=model CORNER=tt` fits the model there and compares it with the transistors. After
 a sign-off run, `make plots` rewrites the datasheet's curves, doc/characteristics.rst and
 doc/model_agreement.rst from build/signoff/appian, and names that run's commit in the head of both
-files. It stops if the commit was not recorded. Three longer runs stay outside CI and rewrite
-their records: `make step-compare` runs the power and powerdown benches against their earlier and
+files. It stops if the commit was not recorded. Four longer runs stay outside CI and rewrite
+their records: `make mismatch` runs the power testbench at ss_cold and ss_hot over 10 mismatch
+samples each for two seeds and adds a section for its commit to doc/mismatch.txt (about 100
+core-minutes), `make step-compare` runs the power and powerdown benches against their earlier and
 longer step lengths (doc/step_compare.txt), `make crossings` runs each block's shortest testbench
 at the range crossings of crossings/appian.toml (doc/crossings.txt), and `make layout-png` redraws
-doc/pa_stack_layout.png. The first two write the commit of their run into the record's head.
+doc/pa_stack_layout.png. The first three write the commit of their run into the record.
 
 CI aims at 30 minutes of wall time on 8 cores. These runs of .ci/run were recorded, each on a
 clean clone of its commit:
@@ -149,9 +155,13 @@ clean clone of its commit:
 | 493d57c | 1907 s (31 min 47 s) | nothing |
 | 83b4aa2 | 2116 s (35 min 16 s) | not recorded |
 | ea81a36 | 1933 s (32 min 13 s) | nothing |
+| e4bcbb9 | 2468 s (41 min 8 s) | scratch RC-extraction power runs of the core on up to 2 cores, at times |
 
-The run of ea81a36 is the one behind the Results, and the design review's row D5 tells what changed
-between the runs. The spec check cannot end much before 1400 s, because its last run is the
+The run of e4bcbb9 is the one behind the Results, and the design review's row D5 tells what changed
+between the earlier runs. In it the spec check of signoff/appian.toml took 2018 s and its faults
+417 s, against 1563 s and 353 s for ea81a36. The scratch runs beside it account for part of
+that; how much the new bias adds to each run was not measured, so the 30-minute aim is missed
+by about 11 minutes in this run. The spec check cannot end much before 1400 s, because its last run is the
 powerdown run at ff_hot, which signoff starts after the mismatch samples and which takes about 300
 s.
 
