@@ -76,6 +76,10 @@ Over mismatch the slow corners are a recorded run outside CI, `make mismatch`
 read 9.44 to 10.39 dBm (sigma 0.24 dB) and at ss_hot 9.17 to 9.81 dBm, where the released design
 read 8.81 to 10.25 dBm at ss_cold with three samples under 9 dBm.
 
+The sign-off extracts capacitance only. One scratch power run at ss_hot with the core's wiring
+resistance extracted as well read 8.29 dBm, under the 9 dBm limit, against 9.47 dBm without it
+(design notes, Layout and extraction), so that case is still open.
+
 The power-down current is read 1 us after pd rises with the stress drive still on. In power-down
 pa_bias now pulls the header's gate to vddl within about 50 ns, cuts the comparator's pull-down off
 it and ties vbp to vdrv, so the inverter's PMOS is off as well. The powerdown bench prints hg and
