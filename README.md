@@ -67,7 +67,9 @@ with both rails at their maximum (vdd 1.98 V, vddl 1.32 V).
 The model's own P1dB and the transistors' are in the datasheet (Real-number model). The planted
 mirror slip was caught at ss_cold and ss_hot, where the two moved 0.81 and 0.51 dB apart, and the
 Cc slip by the gain row. signoff/appian.toml and signoff/pa_stack.toml both ended SIGNOFF PASS
-with signoff/pending empty. The sparam and loop runs at ss_cold drew signoff's transient-fallback
+with signoff/pending empty. `make release` on the same clone right after it ended SIGNOFF PASS on
+both configurations (3250 s, with make step-compare running beside it). The sparam and loop runs
+at ss_cold drew signoff's transient-fallback
 note for their operating point: there gmin and source stepping do not converge on the new bias,
 although no net floats (design review, P2).
 
