@@ -707,12 +707,15 @@ It is 160 um now (vddl_sw 1.038 V at ss_cold).
 
 **The drawn wiring's resistance costs P1dB at ss_hot.** The capacitance-only sign-off cannot show
 it, so one power run at ss_hot was made in a scratch copy with pa_stack extracted with
-resistance on vss, g1 and the drain (Magic extresist): 8.29 dBm and 24.7% efficiency, against
-9.47 dBm and 28.6% for the capacitance-only core in the same scratch setup. The vss straps on
+resistance on vss, g1 and the drain (Magic extresist): 9.13 dBm and 27.4% efficiency, against
+9.48 dBm and 28.8% capacitance-only. With every net resistive it read 8.32 dBm and 24.8%. Split
+in scratch runs, vss alone cost 0.28 dB and the gate nets of M2 and M3 0.62 dB, because their
+Metal1 buses (about 11 ohm end to end) are fed from one end and each finger's poly adds about
+15 ohm. The vss straps on
 TopMetal1 and TopMetal2 bring M1's farthest source to 0.27 ohm from the core's one ground pin
-(2.04 ohm on the old Metal2 plate), so most of the loss is expected in the gate buses or the
-drain, but the split was not measured to the end. The limit holds in the sign-off only because
-its extraction carries no resistance.
+(2.04 ohm on the old Metal2 plate). The gate buses of M2 and M3 need feeds from both ends, for
+which the 0.8 um between rows leaves no room as drawn, and the limit holds in the sign-off only
+because its extraction carries no resistance.
 
 Layout and extraction
 ---------------------

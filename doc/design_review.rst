@@ -313,10 +313,11 @@ characteristics.
      - Resistance from the drawn straps with the kit's Magic sheet and via figures (scratch
        script): the farthest M1 source 0.27 ohm and the reference pairs 0.28 and 0.30 ohm to the
        pin, against 2.04 ohm on the Metal2 plate before. One scratch power run at ss_hot with a
-       resistive extraction of the core (Magic extresist on vss, g1 and the drain) read 8.29 dBm
-       and 24.7%, against 9.47 dBm and 28.6% for the capacitance-only core in the same setup. How
-       that loss splits between vss, the gate buses and the drain was not settled, so this case is
-       open beside the capacitance-only sign-off.
+       resistive extraction of the core (Magic extresist on vss, g1 and the drain) read 9.13 dBm
+       and 27.4%, against 9.48 dBm and 28.8% capacitance-only, and 8.32 dBm with every net
+       resistive, most of it from M2's and M3's one-ended gate buses. Feeding those buses from
+       both ends needs room that the 0.8 um between rows does not give, so this case stays open
+       beside the capacitance-only sign-off.
    * - L2
      - major
      - XREF, one 5 um finger in pa_bias, set M1's 144 fingers: about 4.8 mV of sigma(Vth), 8.3%
