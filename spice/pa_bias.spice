@@ -5,7 +5,8 @@
 * junction areas and perimeters are left unset, so the kit's MOS models compute them
 
 * pd filter
-* about 35 ns with the switch's gate: the rail below turns on over about 10 ns, slowly
+* about 35 ns with the 80 um switch's gate, longer with the 160 um one (not measured again): the
+* rail below turns on over about 10 ns or more, slowly
 * enough that ref (still at vss after power-down) catches up before XMO sees the whole rail
 XRF pd pd_rc vss rppd w=0.5u l=115u b=0
 XCF pd_rc vss cap_cmim w=18u l=18u
