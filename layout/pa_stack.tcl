@@ -135,7 +135,7 @@ foreach net {d1 d2 drain} k {0 1 2} {
 set strap_low [expr {$floor + 1.25}]
 set strap_high [expr {$rail - 0.05}]
 rect metal3 [expr {$stack_x + 0.05}] [expr {$strap_low - 0.05}] [expr {$stack_r - 0.05}] $rail
-foreach via {via2 via3 via4 via5 via6} {
+foreach via {via2 via3 via4 via5} {
     rect $via [expr {$stack_x + 0.1}] $strap_low [expr {$stack_r - 0.1}] $strap_high
 }
 foreach layer {metal4 metal5} {
@@ -144,6 +144,8 @@ foreach layer {metal4 metal5} {
 foreach layer {metal6 metal7} {
     rect $layer $left_end $floor $right_end $top
 }
+# TopVia2 over the whole height of both top metals
+rect via6 [expr {$stack_x + 0.1}] [expr {$floor + 0.2}] [expr {$stack_r - 0.1}] [expr {$top - 0.2}]
 pin vss metal7 [expr {$left_end + 1}] [expr {$floor + 1.8}]
 
 # gate buses, widened on M1 below each device's contact row
@@ -270,6 +272,13 @@ set lines [split $text \n]
 foreach {- body} $bodies {
     set lines [lsearch -all -inline -not -glob $lines "C* $body *"]
 }
+
+# capacitors in a fixed order, since Magic's changes from run to run
+set caps [lmap line [lsearch -all -inline -glob $lines {C*}] {lrange $line 1 end}]
+set lines [lsearch -all -inline -not -glob $lines {C*}]
+set number -1
+set caps [lmap cap [lsort $caps] {string cat C[incr number] " " [join $cap]}]
+set lines [linsert $lines [lsearch $lines .ends] {*}$caps]
 set text [join $lines \n]
 
 # the kit's estimate of the wiring caps is off, as in signoff's own extraction, for every MOS
