@@ -339,6 +339,32 @@ doc/step_compare.txt the eight power runs took 995 s of CPU as the benches stand
 the earlier lengths, both ending the sweep early. Against the roughly 270 s that a power run of the
 earlier benches took above, the early end gives a little more of the saving than the lengths.
 
+The sign-off of the circuits with the reference in pa_stack took longer again, so we measured
+where the time goes before changing anything. Run side by side on an idle machine, power at tt and
+at tt with 1.98 V took 291.9 s of CPU on the circuits of ea81a36 and 308.4 s on those of 41a474c,
+so the new bias costs about 6% a run. The stress run's data rows barely moved (57499 against
+58825 at 1.98 V), and at about 96 rows a cycle ngspice's error control, not the 40-point step
+limit, sets the step. The model bench at tt took 231 s of CPU and 93 s of wall time on its own,
+its transistor sweep about 90 s, the three stack runs about 31 s each and the driver run 35 s. It
+runs at every corner in the spec check and again in mirror_ratio_slip's fault check, so it is
+about a sixth of the sign-off's CPU. A whole signoff run of signoff/appian.toml on 41a474c's tree
+took 13104 s of CPU and 2604 s of wall time, 2016 s of it in the spec check, with scratch
+simulations sharing the cores for part of it.
+
+Three more levers were measured at tt (signoff sim power, extracted core, changed copies) and left
+out, because each one moves the figures that the rows judge:
+
+- trtol=20 beside reltol=1e-4 cut the data rows of the stress run by a third and the CPU time by
+  28%, but P1dB fell by 0.044 dB and the efficiency by 0.24 points.
+- reltol=1e-3 cut the rows to 45% and moved P1dB by 0.103 dB, more than the 0.061 dB above with
+  the sweep alone.
+- Holding the stress drive in the sweep's own transient, blended in over two cycles from the halt
+  after the compressed step and held 300 cycles, saved about 16% of the CPU. The peaks came out
+  lower than in the fresh 600-cycle run: M3 by 17.5 mV at tt and 18.6 mV at tt with 1.98 V, the
+  inverter's NMOS by 32.8 mV with 1.98 V. The fresh run takes the amplifier from idle to the whole
+  stress drive in two cycles, which the held drive never does, so the stress rows would have read
+  less than the bench now catches. The fresh run stays.
+
 Slow corners: the first cut
 ---------------------------
 
@@ -715,7 +741,9 @@ Metal1 buses (about 11 ohm end to end) are fed from one end and each finger's po
 TopMetal1 and TopMetal2 bring M1's farthest source to 0.27 ohm from the core's one ground pin
 (2.04 ohm on the old Metal2 plate). The gate buses of M2 and M3 need feeds from both ends, for
 which the 0.8 um between rows leaves no room as drawn, and the limit holds in the sign-off only
-because its extraction carries no resistance.
+because its extraction carries no resistance. These runs and figures are of the layout of
+00a868d. Since 41a474c TopVia2 covers the whole height of the top straps instead of the band of
+the lower vias, and the resistance runs were not repeated on it.
 
 Layout and extraction
 ---------------------
@@ -796,3 +824,80 @@ the small-signal gain falls by about 4.3 dB and the stage then compresses later 
 model stayed at 9.97 dBm, so the row failed there by 0.79 dB. At tt, ss_hot, ff_cold and ff_hot the
 difference was 0.07, 0.46, 0.32 and 0.29 dB, so the fault is caught at one corner only, with
 0.29 dB of margin.
+
+Reduced output-power range
+--------------------------
+
+The range pin is not built yet. Its mechanism is chosen from scratch runs of candidates at tt,
+ss_hot and ff_hot, each corner at its own rails, with pa_stack extracted unless stated. Total
+power at 0 dBm output is read between 2 dB sweep steps. The stress of a range is taken at the
+larger of the two ranges' stress drives, each being its own input P1dB at 1.98 V and 1.32 V plus
+3 dB.
+
+**Less M1 bias and less driver current does not work.** In the reduced range a 12-finger diode
+beside the reference (with an hv switch under it, source on vss) took three quarters of the
+reference current, and a second copy diode beside XVD (again switched at its source) halved the
+current into vbp's diode. M1 then idled at 2.0 mA instead of 6.1 mA at tt and the inverter drew
+2.1 mA instead of 3.8 mA. The switches off left the full range within 0.005 dB of the present
+P1dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Gain (dB)
+     - P1dB out / in (dBm)
+     - Power at 0 dBm out (mW)
+     - Power at P1dB (mW)
+     - Stack idle (mA)
+   * - tt, full
+     - 18.82
+     - 12.05 / -5.72
+     - 19.73
+     - 50.48
+     - 6.09
+   * - tt, reduced
+     - 9.21
+     - 12.50 / +4.37
+     - 15.29
+     - 52.66
+     - 2.01
+   * - ss_hot, full
+     - 16.98
+     - 9.47 / -6.42
+     - 16.84
+     - 35.11
+     - 5.41
+   * - ss_hot, reduced
+     - 6.99
+     - 10.47 / +4.55
+     - 13.72
+     - 38.57
+     - 1.80
+   * - ff_hot, full
+     - 19.75
+     - 12.82 / -5.87
+     - 24.42
+     - 60.49
+     - 7.40
+   * - ff_hot, reduced
+     - 10.98
+     - 12.96 / +3.10
+     - 17.78
+     - 60.23
+     - 2.56
+
+The gain is from sparam, the rest from a sweep carried 8 to 10 dB past the first 1 dB crossing.
+In the reduced range the gain first rose by 5.5 to 6.5 dB. Three attempts at tt gave 15.50 mW
+(M1 at 2.27 mA, driver at about half), 15.29 mW (the table) and 14.48 mW (the copy at a quarter,
+gain 6.4 dB). Two things broke it:
+
+- The output stays as large as in the full range, because the stack's voltage swing sets P1dB, so
+  every dB of gain taken off raises the input P1dB. At the reduced range's stress drive (+6.1 to
+  +8.0 dBm) the inverter's input devices reached 1.71 to 2.08 V in both ranges, and M2 1.33 to
+  1.40 V in the full range. The full range at its own drive reads 1.19 to 1.25 V.
+- The stack's current rises with the drive to about 6.6 mA at 0 dBm out whatever its idle, so a
+  third of the idle current saved only 2.7 mW there. The vdd side stayed near 11.9 mW at tt.
+
+A range must therefore lower its own output ceiling with its gain, so that its input P1dB stays
+within a few dB of the full range's, and it must save on the driver as well as on the stack.
