@@ -73,7 +73,7 @@ step-compare:
 	rm -rf build/step_compare build/step_compare.txt build/step_compare.commit build/step_compare.state build/step_compare.drift
 	@$(RUN_COMMIT) > build/step_compare.commit; \
 	inputs="spice benches measure signoff/*.toml layout"; \
-	{ git rev-parse HEAD; git diff HEAD -- $$inputs; git ls-files -o --exclude-standard -- $$inputs | xargs -r cat; } | cksum > build/step_compare.state
+	{ git ls-files -s -- $$inputs; git diff HEAD -- $$inputs; git ls-files -o --exclude-standard -- $$inputs | xargs -r cat; } | cksum > build/step_compare.state
 	@compare() { \
 		name=$$1; shift; \
 		echo "== $$name: signoff sim signoff/appian.toml $$* --samples 0 -j 3" >> build/step_compare.txt; \
@@ -87,7 +87,7 @@ step-compare:
 	compare powerdown powerdown --corner ff_hot $(STEP_RAILS); \
 	compare powerdown_before powerdown --corner ff_hot $(STEP_RAILS) $(STEP_SWEEP_BEFORE)
 	@inputs="spice benches measure signoff/*.toml layout"; \
-	{ git rev-parse HEAD; git diff HEAD -- $$inputs; git ls-files -o --exclude-standard -- $$inputs | xargs -r cat; } | cksum \
+	{ git ls-files -s -- $$inputs; git diff HEAD -- $$inputs; git ls-files -o --exclude-standard -- $$inputs | xargs -r cat; } | cksum \
 		| cmp -s - build/step_compare.state || echo changed > build/step_compare.drift; \
 	{ \
 		echo "# Written by make step-compare from commit $$(cat build/step_compare.commit)."; \
@@ -115,7 +115,7 @@ CROSSING_BENCHES := sparam loop startup function
 # signoff/pending is left out of the inputs because it changes no simulation
 CROSSING_INPUTS := spice benches measure 'signoff/*.toml' crossings layout
 # Other work can change the tree while the runs go on, so its state is compared before and after.
-CROSSING_STATE = { git rev-parse HEAD; git diff HEAD -- $(CROSSING_INPUTS); git ls-files -o --exclude-standard -- $(CROSSING_INPUTS) | xargs -r cat; } | cksum
+CROSSING_STATE = { git ls-files -s -- $(CROSSING_INPUTS); git diff HEAD -- $(CROSSING_INPUTS); git ls-files -o --exclude-standard -- $(CROSSING_INPUTS) | xargs -r cat; } | cksum
 CROSSING_CORNERS = $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' crossings/appian.toml)
 
 .PHONY: crossings
