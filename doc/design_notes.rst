@@ -901,3 +901,71 @@ gain 6.4 dB). Two things broke it:
 
 A range must therefore lower its own output ceiling with its gain, so that its input P1dB stays
 within a few dB of the full range's, and it must save on the driver as well as on the stack.
+
+**A truly-off segment of M1 and of the driver comes close.** M1 was split into a segment that
+stays on and one whose gate is clamped to vss by an hv switch, each with its own reference pair,
+Rb and Cc. The inverter was split the same way, with the off part on its own rail behind a PMOS
+switch and its output held at vss by an hv switch. These runs used the schematic core, because
+the drawn core has one gate bus for M1. With a quarter of M1 and 3/8 of the inverter left on:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Gain (dB)
+     - P1dB out / in (dBm)
+     - Power at 0 dBm out (mW)
+     - Power at P1dB (mW)
+     - Stack idle (mA)
+   * - tt, full
+     - 19.12
+     - 12.23 / -5.91
+     - 19.66
+     - 51.1
+     - 6.12
+   * - tt, reduced
+     - 10.36
+     - 5.23 / -4.25
+     - 13.68
+     - 22.6
+     - 1.70
+   * - ss_hot, full
+     - 17.46
+     - 9.54 / -6.91
+     - 16.69
+     - 34.8
+     - 5.44
+   * - ss_hot, reduced
+     - 8.19
+     - 3.35 / -3.92
+     - 12.22
+     - 16.9
+     - 1.50
+   * - ff_hot, full
+     - 20.01
+     - 13.01 / -6.01
+     - 24.39
+     - 61.3
+     - 7.41
+   * - ff_hot, reduced
+     - 11.62
+     - 5.48 / -5.19
+     - 15.53
+     - 25.4
+     - 2.04
+
+The off segment stays off: its mean drain current under the stress drive was 2 to 5 uA, and its
+gate peaked at 0.11 V in the sweep. Because the reduced range now compresses where its part of
+the driver clips, its input P1dB lies 0.8 to 3.0 dB above the full range's at the corners'
+own rails, and 0.8 to 1.2 dB at 1.98 V and 1.32 V. At 1.98 V and
+1.32 V, with both ranges at the larger of their stress drives, the full range read 1.296 V (M2) at
+tt, 1.268 V (M3) at ss_hot and 1.325 V (M2) at ff_hot, and the reduced range 1.195, 1.2815 and
+1.139 V. The ff_hot figure misses the limit, but the same schematic core reads 1.308 V there at
+the full range's own drive, against 1.251 V for the extracted core in the sign-off, so the case
+must be run again on a drawn split. The split costs the full range about 0.7 dB of gain at every
+corner. Two earlier attempts settled the shares. Halves of M1 and of the driver gave 14.80 mW at
+0 dBm output at tt and an input P1dB 2.3 to 2.7 dB above the full range's. A third of M1 with a third of
+the driver gave 13.72 mW, but its input P1dB lay 3.3 dB higher and the full range then read
+1.329 V at tt with 1.98 V. The stack itself drew 12.0 and 11.7 mW at 0 dBm in these two, so the
+driver's share is the lever. With halves, the off part's floating rail was pumped to -0.14 V at
++6 dBm input, so it now has a 25 kohm keeper from vdrv and its output switch is 40 um.
