@@ -1,4 +1,4 @@
-.. Written by doc/plots/make_plots.py from the sign-off run of commit e4bcbb9, in
+.. Written by doc/plots/make_plots.py from the sign-off run of commit 29ee43f, in
    build/signoff/appian.
 
 Each row of the Appian-Stack specification is listed with the values of one sign-off run.
@@ -159,9 +159,9 @@ and swing_ratio comes from the drawn core's own run against signoff/pa_stack.lim
    * - ``model_p1db``
      - real-number model P1dB against the transistors at the same corner
      - max 0.5 dB
-     - 0.07469 (ss_hot)
+     - 0.0741 (ss_hot)
      - 0.2281 (ff_cold)
-     - 0.08153
+     - 0.08144
      - model against the extracted core
      - met
    * - ``swing_ratio``

@@ -155,7 +155,7 @@ The corners are tt (1.8 V, 1.2 V, 27 C), ss_cold and ss_hot (ss devices, wcs pas
 Electrical characteristics
 --------------------------
 
-The table below comes from the sign-off run inside .ci/run on a clean clone of commit e4bcbb9
+The table below comes from the sign-off run inside .ci/run on a clean clone of commit 29ee43f
 (``signoff run`` on signoff/appian.toml and, for swing_ratio, on signoff/pa_stack.toml). Both ended
 SIGNOFF PASS with signoff/pending empty, and ``make plots`` wrote the table from that run. Every figure was simulated with pa_stack from its drawn layout (Magic's
 capacitance extraction) and the other blocks from their schematics, except model_p1db, which
@@ -320,7 +320,8 @@ into M1's reference drawn with 6 fingers instead of 12, so M1 idles at about hal
 caught by this row at ss_cold and ss_hot. In the sign-off run of e4bcbb9 the transistors' P1dB
 rose to 10.97 dBm at ss_cold while the model stayed at 10.16 dBm, 0.81 dB apart, and 0.51 dB apart
 at ss_hot. At the other corners the two stayed 0.14 to 0.19 dB apart, because the stack saturates
-against the rail there whatever its bias.
+against the rail there whatever its bias. The sign-off run of 29ee43f caught it at two corners
+again, 0.81 dB apart at ss_cold.
 
 The model has known limits. The driver's saturation does not depend on vddl in the model,
 because the regulator holds vdrv, so a file fitted at 1.2 V does not follow the rail where the

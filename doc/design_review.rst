@@ -186,8 +186,11 @@ characteristics.
        it took 35 min 16 s (83b4aa2). The model bench now runs its independent decks four at a
        time and the two configurations run side by side, which brought it to 32 min 13 s
        (ea81a36), still over the aim. With the drawn reference and the degenerated rail comparator it
-       took 41 min 8 s (e4bcbb9), with scratch runs on up to 2 cores beside it at times, so the
-       aim is missed by about 11 minutes.
+       took 41 min 8 s (e4bcbb9), with scratch runs on up to 2 cores beside it at times, and
+       38 min 49 s (e7f6875). With nothing beside it, .ci/run of 29ee43f took 33 min 22 s and 216
+       core-minutes, so the aim is missed by about 3.5 minutes. The design notes (Sweep and
+       stress run length) give where the time goes, and three levers that were measured and left
+       out because they move the figures.
      - the table of CI runs in the README; make step-compare.
    * - V1
      - critical
@@ -300,7 +303,9 @@ characteristics.
        LVS and its layout fault. In the CI run of e4bcbb9 the note came back for sparam and loop at
        ss_cold alone. There the matrix is not singular, but gmin and source stepping fail to
        converge with the new bias and the drawn reference, and the schematic core converges by
-       gmin stepping. The cause is not yet found.
+       gmin stepping. In the CI run of 29ee43f, whose extraction writes its capacitors in a fixed
+       order, the same runs converged by source stepping and no note came back. Which of the
+       two layout changes of 41a474c did it was not measured.
    * - L1
      - major
      - ss_hot: M1 carries about 22 mA of fundamental, so each ohm of vss shared between M1's
@@ -313,7 +318,7 @@ characteristics.
      - Resistance from the drawn straps with the kit's Magic sheet and via figures (scratch
        script): the farthest M1 source 0.27 ohm and the reference pairs 0.28 and 0.30 ohm to the
        pin, against 2.04 ohm on the Metal2 plate before. One scratch power run at ss_hot with a
-       resistive extraction of the core (Magic extresist on vss, g1 and the drain) read 9.13 dBm
+       resistive extraction of the core as drawn in 00a868d (Magic extresist on vss, g1 and the drain) read 9.13 dBm
        and 27.4%, against 9.48 dBm and 28.8% capacitance-only, and 8.32 dBm with every net
        resistive, most of it from M2's and M3's one-ended gate buses. Feeding those buses from
        both ends needs room that the 0.8 um between rows does not give, so this case stays open

@@ -1,4 +1,4 @@
-.. Written by doc/plots/make_plots.py from the sign-off run of commit e4bcbb9, in
+.. Written by doc/plots/make_plots.py from the sign-off run of commit 29ee43f, in
    build/signoff/appian.
 
 .. list-table::

@@ -35,7 +35,7 @@ iref-|  pa_bias      |--Rb--+
 
 The datasheet holds every row with its least, greatest and typical value,
 the real-number model and the typical curves. The figures below come from the same run, the
-sign-off inside .ci/run on a clean clone of commit e4bcbb9, on 8 cores, with an empty HOME.
+sign-off inside .ci/run on a clean clone of commit 29ee43f, on 8 cores, with an empty HOME.
 The source column says what was simulated. "Extracted" means pa_stack from its drawn
 layout (Magic's capacitance extraction, merged fingers) with the other blocks from their
 schematics; signoff's own table calls these rows "schematic" because not every block is
@@ -67,19 +67,17 @@ with both rails at their maximum (vdd 1.98 V, vddl 1.32 V).
 The model's own P1dB and the transistors' are in the datasheet (Real-number model). The planted
 mirror slip was caught at ss_cold and ss_hot, where the two moved 0.81 and 0.51 dB apart, and the
 Cc slip by the gain row. signoff/appian.toml and signoff/pa_stack.toml both ended SIGNOFF PASS
-with signoff/pending empty. `make release` on the same clone right after it ended SIGNOFF PASS on
-both configurations (3250 s, with make step-compare running beside it). The sparam and loop runs
-at ss_cold drew signoff's transient-fallback
-note for their operating point: there gmin and source stepping do not converge on the new bias,
-although no net floats (design review, P2).
+with signoff/pending empty. `make release` of the same circuits (033ed3a, which adds only design notes) is recorded in the
+table of CI runs below. In this run the sparam and loop runs at ss_cold found their operating
+point by source stepping, and signoff gave no transient-fallback note (design review, P2).
 
 Over mismatch the slow corners are a recorded run outside CI, `make mismatch`
 (doc/mismatch.txt). On e4bcbb9's circuits (run on 00a868d) every one of 20 samples at ss_cold
 read 9.44 to 10.39 dBm (sigma 0.24 dB) and at ss_hot 9.17 to 9.81 dBm, where the released design
 read 8.81 to 10.25 dBm at ss_cold with three samples under 9 dBm.
 
-The sign-off extracts capacitance only. One scratch power run at ss_hot with the core's wiring
-resistance on vss, g1 and the drain read 9.13 dBm, and with every net resistive 8.32 dBm, under the
+The sign-off extracts capacitance only. One scratch power run at ss_hot with the wiring
+resistance of the core as drawn in 00a868d on vss, g1 and the drain read 9.13 dBm, and with every net resistive 8.32 dBm, under the
 9 dBm limit, against 9.48 dBm without it
 (design notes, Layout and extraction), so that case is still open.
 
@@ -163,27 +161,32 @@ clean clone of its commit:
 | 83b4aa2 | 2116 s (35 min 16 s) | not recorded |
 | ea81a36 | 1933 s (32 min 13 s) | nothing |
 | e4bcbb9 | 2468 s (41 min 8 s) | scratch RC-extraction power runs of the core on up to 2 cores, at times |
+| e7f6875 | 2329 s (38 min 49 s) | not recorded (the CI run of its landing) |
+| 29ee43f | 2002 s (33 min 22 s) | nothing |
 
-The run of e4bcbb9 is the one behind the Results, and the design review's row D5 tells what changed
-between the earlier runs. In it the spec check of signoff/appian.toml took 2018 s and its faults
-417 s, against 1563 s and 353 s for ea81a36. The scratch runs beside it account for part of
-that; how much the new bias adds to each run was not measured, so the 30-minute aim is missed
-by about 11 minutes in this run. The spec check cannot end much before 1400 s, because its last run is the
-powerdown run at ff_hot, which signoff starts after the mismatch samples and which takes about 300
-s.
+The run of 29ee43f is the one behind the Results, and the design review's row D5 tells what
+changed between the earlier runs. In it the spec check of signoff/appian.toml took 1603 s and its
+faults 367 s, and .ci/run used 12982 s of CPU in all, 216 of the 240 core-minutes that 30 minutes
+on 8 cores allow. The aim is missed by about 3.5 minutes. The design notes (Sweep and stress run
+length) give where the time goes: the new bias costs about 6% a power run, the model bench is
+about a sixth of the CPU because it runs again in mirror_ratio_slip's fault check, and three
+levers that would each save a sixth or more of a power run were measured and left out, because
+each moves the figures that the rows judge. The spec check's last runs are the five model runs,
+which signoff starts after every other row.
 
-Each testbench's runs in the spec check of 83b4aa2 took the times below, read from the first and
-last file of each run folder. Each run is one ngspice thread and signoff ran eight at a time, so
-these are close to CPU times.
+Each testbench's runs in the spec check of 29ee43f took the times below, read from the first and
+last file of each run folder. Each power, powerdown and function run is one ngspice thread and
+signoff ran eight at a time, so these are close to CPU times. A model run holds up to four
+simulations at once, and on its own at tt it used 231 s of CPU in 93 s.
 
 | Testbench | Runs | Time, all runs (s) | Each (s) |
 |---|---|---|---|
-| power | 50 | 7373 | 147 |
-| powerdown | 6 | 1796 | 299 |
-| model | 5 | 889 | 178 |
-| function | 5 | 412 | 82 |
-| startup | 5 | 29 | 6 |
-| loop | 5 | 4 | 1 |
+| power | 50 | 8453 | 169 |
+| powerdown | 6 | 1863 | 311 |
+| model | 5 | 736 | 147 |
+| function | 5 | 424 | 85 |
+| startup | 5 | 27 | 5 |
+| loop | 5 | 8 | 2 |
 | sparam | 5 | 2 | 0.4 |
 
 ## Files
