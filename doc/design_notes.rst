@@ -969,3 +969,7 @@ the driver gave 13.72 mW, but its input P1dB lay 3.3 dB higher and the full rang
 1.329 V at tt with 1.98 V. The stack itself drew 12.0 and 11.7 mW at 0 dBm in these two, so the
 driver's share is the lever. With halves, the off part's floating rail was pumped to -0.14 V at
 +6 dBm input, so it now has a 25 kohm keeper from vdrv and its output switch is 40 um.
+
+The segment is the mechanism chosen. Its plan was worked through once more at the worst corners
+before building, and the design review's rows N1 to N11 give what must change first, above all the
+order in which the off segment is let go when the full range returns under drive.

@@ -355,3 +355,112 @@ characteristics.
        driver's estimated wire loads now hold the plates (out 55 fF, rfin 60 fF) and a 20 fF
        route on g1.
      - sparam and power at ss_hot in the sign-off run.
+
+Reduced output-power range
+--------------------------
+
+The range pin is not built yet. The mechanism chosen from the scratch runs in the design notes
+(Reduced output-power range) is a segment of M1 and of the inverter that is truly off with low
+high: a quarter of M1 and 3/8 of the inverter stay on, the rest of M1 has its gate clamped to vss
+and the rest of the inverter loses its supply through a PMOS switch. That plan was worked through
+again at the worst corners, partly by hand and partly in scratch runs of the schematic core with
+low flipped under drive. Its findings below must be answered before the range is built, and the
+rows G1 to G5 of the range's first review hold as well: no switch whose gate drive at 1.08 V and
+-40 C falls under threshold, compression read from a sweep carried past the first clip, stress
+of either range at the larger of the two stress drives, and the range's CPU within its budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix to build
+     - Covered by
+   * - N1
+     - critical
+     - ss_cold, 1.98 V and 1.32 V, low falling at -1.54 dBm: 100 to 150 ns after the edge M3 reads
+       1.516 V and M2 1.332 V, against 1.347 and 1.256 V settled at the same drive (schematic).
+       The off segment's gate is let go while its Cc is still charging, overshoots to 0.695 V
+       against 0.595 V and turns that segment on with the drive already there.
+     - Release in order: the inverter part's supply and output first, then the gate clamp on a
+       slower filter of its own, so the gate ramps over several hundred ns.
+     - The range testbench, low falling at the larger drive, peaks over the 300 ns after the
+       edge, every corner at 1.98 V and 1.32 V.
+   * - N2
+     - major
+     - ss_cold, low rising under drive: the switched inverter part drops about 2.5 mA at once,
+       vdrv overshoots by 85 mV and the inverter PMOS reads 1.309 V. Held in the reduced range it
+       reads 1.2815 V at ss_hot (schematic; the driver gets no extraction).
+     - A load step on the driver rail slower than the rail loop (it crosses at 29 to 40 MHz), and
+       the input swing held level between ranges.
+     - The same run with low rising, driver peaks printed, at ss_cold and ss_hot.
+   * - N3
+     - major
+     - ff_hot, full range at the reduced range's larger drive: M2 at 1.325 V on the schematic
+       core. The extracted core read 57 mV less at the present design's own drive, which would
+       leave about 1.278 V with the fast corners' mismatch spread, 2 mV inside the budget.
+     - Extract the split core and run this case on it before building the rest.
+     - The range testbench at ff_hot, extracted; a recorded mismatch run of the flip at the fast
+       corners.
+   * - N4
+     - major
+     - ss_hot: the split takes 0.39 dB off the full range's P1dB on the schematic (9.925 to
+       9.538 dBm), which would leave about 9.09 dBm extracted, under the 9.5 dBm budget, and the
+       lowest mismatch sample near 8.78 dBm.
+     - Find where the 0.39 dB goes (the supply switch's 11 mV in drop-out is only part of it) and
+       give it back before the range is built.
+     - power at ss_hot, extracted; make mismatch.
+   * - N5
+     - major
+     - ss_hot: the reduced range's P1dB is 3.35 dBm on the schematic core, and the present design
+       loses 0.44 dB to extraction there, so about 2.9 dBm against the 3 dBm row.
+     - 38 to 40 fingers in the segment that stays on, about 0.03 mW a finger at 0 dBm output.
+     - The range testbench at ss_hot, extracted.
+   * - N6
+     - major
+     - CPU: a reduced sweep takes 315 to 390 s and a transient with both changes of range 232 to
+       248 s. signoff runs a bench at each corner's own rails and again at 1.98 V and 1.32 V, so
+       the range testbench alone would need 92 to 107 core-minutes against its 40, on top of the
+       216 core-minutes that CI now takes.
+     - End the reduced sweep shortly after compression as the power bench does, carry it further
+       only in a recorded run, set the flip's hold times from one recorded settling run, leave the
+       power bench's run with low high out and fit the reduced range's model outside CI. Then
+       budget again from measured times.
+     - The recorded CPU time of each testbench and of CI.
+   * - N7
+     - minor
+     - The low filter, planned like pd's at about 30 ns, also drives the supply switch's 600 um
+       gate and two hv switches, and measured 76 to 90 ns.
+     - State the measured time constant, or buffer the filtered node.
+     - The flip run prints the filtered node.
+   * - N8
+     - minor
+     - A fixture that holds low at vddl from time 0 puts 1.32 V on the supply switch's gate while
+       vddl is still 0 at start-up, and start-up with low high was not planned as a run.
+     - Drive low through 1 kohm with a real edge, following vddl. Start-up with low high read
+       1015 to 1360 ns at every corner that way (schematic).
+     - startup with low high at every corner.
+   * - N9
+     - minor
+     - The off inverter part's rail is pumped down by the drive, to 0.0009 V at +6 dBm input at
+       ff_hot, so the supply switch reads 1.319 V across gate and drain.
+     - Print the switch's peak over the sweep, or turn the part off at its gates.
+     - The range sweep.
+   * - N10
+     - minor
+     - Power-down from the reduced range was planned at ff_hot alone, but the power-down stress
+       row holds at every corner, and the reduced range's drive is the larger one.
+     - End the flip run with a power-down edge at every corner.
+     - The range testbench at every corner.
+   * - N11
+     - minor
+     - The reduced range's gain rises 2.4 dB before 0 dBm output at tt (10.33 dB small-signal,
+       12.73 dB at +0.7 dBm output).
+     - None while the radio's modulation has a constant envelope.
+     - The range sweep prints every step.
+
+The same runs found these parts sound: Rb (Cc + Cg) near 10 ns in both segments, the power at 0
+dBm output at tt (13.68 mW, and 13.69 mW with 300-cycle steps near it), the off segment's idle
+current (1.5 uA at ff_hot), loop margins of 0.863 to 0.945 with low high, and power-down from the
+reduced range at ff_hot (12.86 uA, 1.139 V).

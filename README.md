@@ -65,11 +65,13 @@ with both rails at their maximum (vdd 1.98 V, vddl 1.32 V).
 | Swing ratio at P1dB (signoff/pa_stack.toml) | <= 1.4 | 1.133 | | | | | extracted | met |
 
 The model's own P1dB and the transistors' are in the datasheet (Real-number model). The planted
-mirror slip was caught at ss_cold and ss_hot, where the two moved 0.81 and 0.51 dB apart, and the
-Cc slip by the gain row. signoff/appian.toml and signoff/pa_stack.toml both ended SIGNOFF PASS
-with signoff/pending empty. `make release` of the same circuits (033ed3a, which adds only design notes) is recorded in the
-table of CI runs below. In this run the sparam and loop runs at ss_cold found their operating
-point by source stepping, and signoff gave no transient-fallback note (design review, P2).
+mirror slip was caught at ss_cold and ss_hot, where the two moved 0.81 and 0.51 dB apart in the CI
+run of 29ee43f as in that of e4bcbb9, and the Cc slip by the gain row. signoff/appian.toml and
+signoff/pa_stack.toml both ended SIGNOFF PASS with signoff/pending empty. `make release` in the
+working tree, on 033ed3a and d2f8097, which differ from 29ee43f only in documents, ended SIGNOFF
+PASS on both configurations (rc 0, about 46 minutes, with make step-compare and a one-core scratch
+run beside it). In the CI run the sparam and loop runs at ss_cold found their operating point by
+source stepping, and signoff gave no transient-fallback note (design review, P2).
 
 Over mismatch the slow corners are a recorded run outside CI, `make mismatch`
 (doc/mismatch.txt). On e4bcbb9's circuits (run on 00a868d) every one of 20 samples at ss_cold
