@@ -229,8 +229,10 @@ cannot fall next to one of vsweep's corners. ngspice's ``delete all`` drops the 
 halt, so the deck gives them again each time. With the earlier lengths, the halts and the early end
 give the earlier benches' figures within 0.001 dB in P1dB, 0.005 points in efficiency and 0.1 mV
 in every peak (the power_before runs of ``make step-compare`` against the runs of the earlier
-benches in the table below). Against 1500-cycle steps at tt, P1dB is now 0.042 dB lower and the
-stress 1.7 mV lower (power_long in doc/step_compare.txt), much as with 300 cycles for every step.
+benches in the table below). Against 1500-cycle steps at tt, P1dB was then 0.042 dB lower and
+the stress 1.7 mV lower, much as with 300 cycles for every step. On the present design and match
+(doc/step_compare.txt, commit 033ed3a) the gap at tt is 0.044 dB and 0.8 mV, and 0.025 dB and
+0.3 mV with 1.98 V.
 
 Two levers were measured and left out. The matrix solver takes little of the time: in a scratch
 100-cycle stress run at ss_cold, 1.98 V, loading the matrix (evaluating the devices) took 9.9 of

@@ -232,10 +232,10 @@ characteristics.
      - C2 of 5 pF (now 6 pF) doubles g2's time constant, so 300-cycle steps may not settle.
      - The benches take g2's time constant as about 200 ns, so three time constants are 1500
        cycles, and the step comparison was repeated with C2 of 6 pF and the extracted core. In
-       make step-compare's record, P1dB at tt reads 12.114 dBm with the present steps and
-       12.156 dBm with 1500-cycle steps (0.042 dB), and the peak device voltage (vstress_v)
-       1.0826 V and 1.0843 V (1.7 mV). The record predates the power-down switches and the
-       harmonic traps, and it has not been run again on the present match.
+       make step-compare's record of 033ed3a, P1dB at tt reads 12.042 dBm with the present steps
+       and 12.086 dBm with 1500-cycle steps (0.044 dB), and the peak device voltage (vstress_v)
+       1.0954 V and 1.0962 V (0.8 mV). At tt with 1.98 V the two read 13.186 and 13.211 dBm and
+       1.2301 and 1.2304 V.
      - make step-compare and its record.
    * - M1
      - major
