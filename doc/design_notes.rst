@@ -348,8 +348,8 @@ so the new bias costs about 6% a run. The stress run's data rows barely moved (5
 58825 at 1.98 V), and at about 96 rows a cycle ngspice's error control, not the 40-point step
 limit, sets the step. The model bench at tt took 231 s of CPU and 93 s of wall time on its own,
 its transistor sweep about 90 s, the three stack runs about 31 s each and the driver run 35 s. It
-runs at every corner in the spec check and again in mirror_ratio_slip's fault check, so it is
-about a sixth of the sign-off's CPU. A whole signoff run of signoff/appian.toml on 41a474c's tree
+runs at every corner in the spec check and again in mirror_ratio_slip's fault check, so at the tt
+run's cost it is about a sixth of the sign-off's CPU. A whole signoff run of signoff/appian.toml on 41a474c's tree
 took 13104 s of CPU and 2604 s of wall time, 2016 s of it in the spec check, with scratch
 simulations sharing the cores for part of it.
 

@@ -9,7 +9,9 @@ answered D1 and D2 was checked by hand arithmetic alone before it went in (V1 to
 real-number model's structure was checked the same way before the model was written (M1 to M5).
 The signed-off design was run again on a clean clone, and at ff_hot with ammeters in a scratch
 copy (P1 and P2). Last, the released design was run over mismatch at the slow corners and its
-netlists were read with the kit's sheet resistance and capacitance (L1 to L3 and L5).
+netlists were read with the kit's sheet resistance and capacitance (L1 to L3 and L5). The
+mechanism chosen for the reduced output-power range was worked through before it is built (N1 to
+N11, in their own table at the end).
 
 The table keeps each finding that held, how the design answers it now, and the testbench or test
 that covers it. "signoff run" means the whole sign-off of signoff/appian.toml, where every row is
@@ -318,8 +320,8 @@ characteristics.
      - Resistance from the drawn straps with the kit's Magic sheet and via figures (scratch
        script): the farthest M1 source 0.27 ohm and the reference pairs 0.28 and 0.30 ohm to the
        pin, against 2.04 ohm on the Metal2 plate before. One scratch power run at ss_hot with a
-       resistive extraction of the core as drawn in 00a868d (Magic extresist on vss, g1 and the drain) read 9.13 dBm
-       and 27.4%, against 9.48 dBm and 28.8% capacitance-only, and 8.32 dBm with every net
+       resistive extraction of the core as drawn in 00a868d (Magic extresist on vss, g1 and the
+       drain) read 9.13 dBm and 27.4%, against 9.48 dBm and 28.8% capacitance-only, and 8.32 dBm with every net
        resistive, most of it from M2's and M3's one-ended gate buses. Feeding those buses from
        both ends needs room that the 0.8 um between rows does not give, so this case stays open
        beside the capacitance-only sign-off.
@@ -364,10 +366,10 @@ The range pin is not built yet. The mechanism chosen from the scratch runs in th
 high: a quarter of M1 and 3/8 of the inverter stay on, the rest of M1 has its gate clamped to vss
 and the rest of the inverter loses its supply through a PMOS switch. That plan was worked through
 again at the worst corners, partly by hand and partly in scratch runs of the schematic core with
-low flipped under drive. Its findings below must be answered before the range is built, and the
-rows G1 to G5 of the range's first review hold as well: no switch whose gate drive at 1.08 V and
--40 C falls under threshold, compression read from a sweep carried past the first clip, stress
-of either range at the larger of the two stress drives, and the range's CPU within its budget.
+low flipped under drive. Its findings below must be answered before the range is built. The
+findings of the range's first plan hold for it as well: no switch whose gate drive at 1.08 V and
+-40 C falls under threshold, compression read from a sweep carried past the first clip, stress of
+either range at the larger of the two stress drives, and the range's CPU within its budget.
 
 .. list-table::
    :header-rows: 1
