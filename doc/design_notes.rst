@@ -341,17 +341,17 @@ doc/step_compare.txt the eight power runs took 995 s of CPU as the benches stand
 the earlier lengths, both ending the sweep early. Against the roughly 270 s that a power run of the
 earlier benches took above, the early end gives a little more of the saving than the lengths.
 
-The sign-off of the circuits with the reference in pa_stack took longer again, so we measured
-where the time goes before changing anything. Run side by side on an idle machine, power at tt and
-at tt with 1.98 V took 291.9 s of CPU on the circuits of ea81a36 and 308.4 s on those of 41a474c,
-so the new bias costs about 6% a run. The stress run's data rows barely moved (57499 against
-58825 at 1.98 V), and at about 96 rows a cycle ngspice's error control, not the 40-point step
-limit, sets the step. The model bench at tt took 231 s of CPU and 93 s of wall time on its own,
-its transistor sweep about 90 s, the three stack runs about 31 s each and the driver run 35 s. It
-runs at every corner in the spec check and again in mirror_ratio_slip's fault check, so at the tt
-run's cost it is about a sixth of the sign-off's CPU. A whole signoff run of signoff/appian.toml on 41a474c's tree
-took 13104 s of CPU and 2604 s of wall time, 2016 s of it in the spec check, with scratch
-simulations sharing the cores for part of it.
+The sign-off of the circuits with the reference in pa_stack took longer again, so we measured where
+the time goes before changing anything. Run side by side, with scratch simulations at low priority
+on the other cores, power at tt and at tt with 1.98 V took 291.9 s of CPU on the circuits of ea81a36
+and 308.4 s on those of 41a474c, so the new bias costs about 6% a run. The stress run's data rows
+barely moved (57499 against 58825 at 1.98 V), and at about 96 rows a cycle ngspice's error control,
+not the 40-point step limit, sets the step. The model bench at tt took 231 s of CPU and 93 s of wall
+time as the only sign-off run, its transistor sweep about 90 s, the three stack runs about 31 s each
+and the driver run 35 s. It runs at every corner in the spec check and again in mirror_ratio_slip's
+fault check, so at the tt run's cost it is about a sixth of the sign-off's CPU. A whole signoff run
+of signoff/appian.toml on 41a474c's tree took 13104 s of CPU and 2604 s of wall time, 2016 s of it
+in the spec check, with scratch simulations sharing the cores for part of it.
 
 Three more levers were measured at tt (signoff sim power, extracted core, changed copies) and left
 out, because each one moves the figures that the rows judge:

@@ -179,7 +179,7 @@ which signoff starts after every other row.
 Each testbench's runs in the spec check of 29ee43f took the times below, read from the first and
 last file of each run folder. Each power, powerdown and function run is one ngspice thread and
 signoff ran eight at a time, so these are close to CPU times. A model run holds up to four
-simulations at once, and on its own at tt it used 231 s of CPU in 93 s.
+simulations at once, and as the only sign-off run at tt it used 231 s of CPU in 93 s.
 
 | Testbench | Runs | Time, all runs (s) | Each (s) |
 |---|---|---|---|
