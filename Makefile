@@ -67,13 +67,14 @@ STEP_SWEEP_BEFORE := --at lead_cycles=300
 STEP_BEFORE := $(STEP_SWEEP_BEFORE) --at stress_cycles=1000
 STEP_LONG := --at lead_cycles=1500 --at hold_cycles=1500 --at stress_cycles=1000
 STEP_RAILS := --at vdd=1.98 --at vddl=1.32
+STEP_INPUTS := spice benches measure 'signoff/*.toml' layout
+STEP_STATE = { git ls-files -s -- $(STEP_INPUTS); git diff HEAD -- $(STEP_INPUTS); git ls-files -o --exclude-standard -- $(STEP_INPUTS) | xargs -r cat; } | cksum
 
 step-compare:
 	mkdir -p build
 	rm -rf build/step_compare build/step_compare.txt build/step_compare.commit build/step_compare.state build/step_compare.drift
 	@$(RUN_COMMIT) > build/step_compare.commit; \
-	inputs="spice benches measure signoff/*.toml layout"; \
-	{ git ls-files -s -- $$inputs; git diff HEAD -- $$inputs; git ls-files -o --exclude-standard -- $$inputs | xargs -r cat; } | cksum > build/step_compare.state
+	$(STEP_STATE) > build/step_compare.state
 	@compare() { \
 		name=$$1; shift; \
 		echo "== $$name: signoff sim signoff/appian.toml $$* --samples 0 -j 3" >> build/step_compare.txt; \
@@ -86,9 +87,7 @@ step-compare:
 	compare power_long power --corner tt $(STEP_LONG); \
 	compare powerdown powerdown --corner ff_hot $(STEP_RAILS); \
 	compare powerdown_before powerdown --corner ff_hot $(STEP_RAILS) $(STEP_SWEEP_BEFORE)
-	@inputs="spice benches measure signoff/*.toml layout"; \
-	{ git ls-files -s -- $$inputs; git diff HEAD -- $$inputs; git ls-files -o --exclude-standard -- $$inputs | xargs -r cat; } | cksum \
-		| cmp -s - build/step_compare.state || echo changed > build/step_compare.drift; \
+	@$(STEP_STATE) | cmp -s - build/step_compare.state || echo changed > build/step_compare.drift; \
 	{ \
 		echo "# Written by make step-compare from commit $$(cat build/step_compare.commit)."; \
 		echo; \

@@ -273,7 +273,7 @@ foreach {- body} $bodies {
     set lines [lsearch -all -inline -not -glob $lines "C* $body *"]
 }
 
-# capacitors in a fixed order, since Magic's changes from run to run
+# capacitors in a fixed order, since Magic writes them in an order that changes from run to run
 set caps [lmap line [lsearch -all -inline -glob $lines {C*}] {lrange $line 1 end}]
 set lines [lsearch -all -inline -not -glob $lines {C*}]
 set number -1

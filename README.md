@@ -79,9 +79,9 @@ read 9.44 to 10.39 dBm (sigma 0.24 dB) and at ss_hot 9.17 to 9.81 dBm, where the
 read 8.81 to 10.25 dBm at ss_cold with three samples under 9 dBm.
 
 The sign-off extracts capacitance only. One scratch power run at ss_hot with the wiring
-resistance of the core as drawn in 00a868d on vss, g1 and the drain read 9.13 dBm, and with every net resistive 8.32 dBm, under the
-9 dBm limit, against 9.48 dBm without it
-(design notes, Layout and extraction), so that case is still open.
+resistance of the core as drawn in 00a868d on vss, g1 and the drain read 9.13 dBm, and with every
+net resistive 8.32 dBm, under the 9 dBm limit, against 9.48 dBm without it (design notes, Layout
+and extraction), so that case is still open.
 
 The power-down current is read 1 us after pd rises with the stress drive still on. In power-down
 pa_bias now pulls the header's gate to vddl within about 50 ns, cuts the comparator's pull-down off
