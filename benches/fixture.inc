@@ -1,6 +1,12 @@
 * amplifier with its matches, bench current sink and pd source resistance
 
-xdut rfin_pin drain vdd vddl iref pd 0 appian_pa
+* range pin at vddl levels through 1 kohm, following vddl as it ramps; lowsel=1 selects the
+* reduced range. A bench that changes range drives vlowsel with its own edges.
+.param lowsel=0
+vlowsel lowsel 0 pwl(0 {lowsel} 1 {lowsel})
+blow low_drive 0 V = v(lowsel)*v(vddl)
+rlow low_drive low 1k
+xdut rfin_pin drain vdd vddl iref pd low 0 appian_pa
 xmin rfin rfin_pin 0 pa_match_in
 
 * the choke's feed passes an ammeter, so the stack current is seen apart from the ladder

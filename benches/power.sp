@@ -13,6 +13,7 @@ rload out 0 50
 * stress drive: two-cycle ramp, then held
 vshape shape 0 pwl(0 0 {edge} 1)
 
+.include levels.inc
 .include sweep.inc
 
 * 600 cycles. Only M1's peak still creeps up with g2 after that, by about 3 mV more at 1000 cycles

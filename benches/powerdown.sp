@@ -16,6 +16,7 @@ bpd pd_drive 0 V = (1 - v(select))*v(pd_step)
 * stress drive on until 1 us after the edge, because the current still creeps down for hundreds of ns
 vshape shape 0 pwl(0 0 {edge} 1 1400n 1 {1400n+edge} 0)
 
+.include levels.inc
 .include sweep.inc
 
 .control

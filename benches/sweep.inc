@@ -3,15 +3,13 @@
 .param f0=2.44e9
 .param edge={2/f0}
 
-* The first lead_steps steps, -30 to -10 dBm, sit far below compression, where g2 hardly moves,
-* so they are held for lead_cycles only. From -8.5 dBm up each step is held for hold_cycles.
-* g2 settles with about 200 ns, so three time constants would be 1500 cycles, and a recorded
-* comparison with 1500-cycle steps stands in for them. Set the lengths from the command line
-* to repeat it.
-.param lead_steps=4
+* The levels and lead_steps, sweep_count and vsweep come from the bench's own levels file, included
+* ahead of this one. The first lead_steps steps sit far below compression, where g2 hardly moves,
+* so they are held for lead_cycles only, and every later step for hold_cycles. g2 settles with
+* about 200 ns, so three time constants would be 1500 cycles, and a recorded comparison with
+* 1500-cycle steps stands in for them. Set the lengths from the command line to repeat it.
 .param lead_cycles=60
 .param hold_cycles=300
-.param sweep_count=11
 .func step_start(k) {(min(k, lead_steps)*lead_cycles + max(k - lead_steps, 0)*hold_cycles)/f0}
 .csparam lead_count={lead_steps}
 .csparam lead_length={lead_cycles}
@@ -23,20 +21,6 @@
 
 * open-circuit amplitude for p dBm available from 50 ohm
 .func avail(p) {sqrt(0.4*pwr(10, p/10))}
-
-* sweep_count levels, far below compression to past it, 1.5 dB apart from -10 to -1 dBm
-vsweep env_sweep 0 pwl(0 0
-+ {step_start(0)+edge} {avail(-30)} {step_start(1)} {avail(-30)}
-+ {step_start(1)+edge} {avail(-24)} {step_start(2)} {avail(-24)}
-+ {step_start(2)+edge} {avail(-13)} {step_start(3)} {avail(-13)}
-+ {step_start(3)+edge} {avail(-10)} {step_start(4)} {avail(-10)}
-+ {step_start(4)+edge} {avail(-8.5)} {step_start(5)} {avail(-8.5)}
-+ {step_start(5)+edge} {avail(-7)} {step_start(6)} {avail(-7)}
-+ {step_start(6)+edge} {avail(-5.5)} {step_start(7)} {avail(-5.5)}
-+ {step_start(7)+edge} {avail(-4)} {step_start(8)} {avail(-4)}
-+ {step_start(8)+edge} {avail(-2.5)} {step_start(9)} {avail(-2.5)}
-+ {step_start(9)+edge} {avail(-1)} {step_start(10)} {avail(-1)}
-+ {step_start(10)+edge} {avail(2)} {step_start(11)} {avail(2)})
 
 * vselect picks the sweep (1) or the stress level times its shape (0)
 vselect select 0 dc 1
@@ -53,6 +37,7 @@ set wr_vecnames
 set bench_nodes = ( src_open out drain vdd vddl vdd#branch vl#branch vchoke#branch )
 set bench_nodes = ( $bench_nodes xdut.g1 xdut.xstack.d1 xdut.xstack.d2 xdut.xstack.g2i xdut.xstack.g3i )
 set bench_nodes = ( $bench_nodes xdut.xdriver.in xdut.xdriver.inp xdut.xdriver.out xdut.vdrv xdut.xdriver.hgate )
+set bench_nodes = ( $bench_nodes xdut.g1b xdut.xdriver.out_b xdut.xdriver.vdrv_b xdut.low_f )
 
 * The transient halts after every step so that the step can be read, and the sweep ends with
 * the step where the gain has fallen 1 dB, since no figure reads a later one. A halt adds a

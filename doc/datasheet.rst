@@ -6,9 +6,12 @@ IHP SG13G2. It delivers 9 dBm or more at 1 dB compression into 50 ohm from a 1.6
 rail, although every transistor that carries RF is a 1.2 V sg13_lv device. Three identical 720 um
 NMOS are stacked in DC and RF series with falling gate shunts (6 pF on g2, 0.54 pF on g3), so each
 holds about a third of the drain swing. A resistive-feedback inverter on its own regulated rail
-drives the bottom gate through 7 pF. M1's class-AB bias comes from four reference fingers drawn at
-the ends of its own row (a 1:36 mirror), fed with three times the 50 uA bench current. One pin powers the amplifier down, and the gate ladder keeps the off
-stack's voltage divided.
+drives the bottom gate through 7 pF in all. M1 is drawn as two segments, 40 fingers on g1 and 104 on g1b,
+each with its own 1.94 or 5.06 pF from its own part of the inverter. Their class-AB bias comes from
+two reference fingers of each drawn at the ends of M1's row, each pair fed with 1.5 times the
+50 uA bench current. One pin powers the amplifier down, and the gate ladder keeps the off stack's
+voltage divided. A second pin, low, selects a reduced output range for the radio's usual 0 dBm, in
+which the 104-finger segment and 5/8 of the inverter are off.
 
 ::
 
@@ -59,6 +62,9 @@ Pins
    * - pd
      - input
      - power-down at vddl logic levels, high is off
+   * - low
+     - input
+     - output range at vddl logic levels, high selects the reduced range
    * - vss
      - ground
      - ground and substrate

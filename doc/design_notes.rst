@@ -830,8 +830,8 @@ difference was 0.07, 0.46, 0.32 and 0.29 dB, so the fault is caught at one corne
 Reduced output-power range
 --------------------------
 
-The range pin is not built yet. Its mechanism is chosen from scratch runs of candidates at tt,
-ss_hot and ff_hot, each corner at its own rails, with pa_stack extracted unless stated. Total
+The mechanism of the range pin was chosen from scratch runs of candidates at tt, ss_hot and
+ff_hot, each corner at its own rails, with pa_stack extracted unless stated. Total
 power at 0 dBm output is read between 2 dB sweep steps. The stress of a range is taken at the
 larger of the two ranges' stress drives, each being its own input P1dB at 1.98 V and 1.32 V plus
 3 dB.
@@ -973,5 +973,116 @@ driver's share is the lever. With halves, the off part's floating rail was pumpe
 +6 dBm input, so it now has a 25 kohm keeper from vdrv and its output switch is 40 um.
 
 The segment is the mechanism chosen. Its plan was worked through once more at the worst corners
-before building, and the design review's rows N1 to N11 give what must change first, above all the
-order in which the off segment is let go when the full range returns under drive.
+before building, and the design review's rows N1 to N11 give what had to change first, above all
+the order in which the off segment is let go when the full range returns under drive.
+
+**As built.** M1 is 40 fingers on g1 (segment A, the middle of the row) and 104 on g1b (B, 52 at
+each end), each with its own reference pair fed 75 uA, its own Rb and Cc (1.94 and 5.06 pF), and
+a power-down clamp. The inverter is split 3:5, A on out and B on out_b. With low high, low_f opens
+XSB (B's supply), closes XOB (out_b to vss) and clamps g1b through XLB2, and low_s, a few hundred
+ns later, holds g1b through XLB. 36 fingers on A were the first cut; 40 were taken because the
+reduced P1dB at ss_hot would otherwise have been near 2.9 dBm extracted (review row N5). On the
+schematic core at ss_hot the split costs the full range 0.22 dB of P1dB (9.709 against 9.924 dBm)
+and 0.54 dB of gain, the 40-finger split's share of review row N4, which the 36-finger split put
+at 0.39 dB.
+
+**Changing range under drive.** The range testbench drives the full range at the reduced range's
+stress drive, changes to the reduced range, back to the full range and to the reduced range again,
+1200 cycles apart, and then powers down. The runs below were at ss_cold with 1.98 V and 1.32 V,
+where the first build put the most on M3. The settled full range at that drive read 1.357 V on M3
+there (schematic), so every figure above it is the change of range itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (schematic core, ss_cold, 1.98 V and 1.32 V)
+     - Peak (V)
+     - What was seen
+   * - First build: XLB 20 um on low_s alone, low_f 0.5 pF, low_s 0.5 pF
+     - 1.431 (M3)
+     - g1b's mean rose 0.06 V over its bias 100 ns after low fell; the inverter PMOS read 1.328 V
+       when low rose
+   * - low_f and low_s both 2 pF
+     - 1.450 (M3)
+     - slower on both edges, the same overshoot
+   * - low_s 3 pF
+     - 1.514 (M3)
+     - the slow clamp had not yet clamped when low fell again; g1b, still at its bias but undriven,
+       overshot by 0.15 V as out_b came back from vss
+   * - XLB 60 um on low_s with XLB2 20 um on low_f, low_s 1 pF
+     - 1.448 (M3)
+     - the same overshoot with the release delayed further
+   * - XLB 60 um on low_s with XLB2 20 um on low_f, low_f 1.1 pF, low_s 0.5 pF (built)
+     - 1.356 (M3)
+     - the settled full range's own peak; no overshoot left. The inverter PMOS read 1.318 V
+
+The overshoot came from out_b's return from vss, which kicked g1b's mean up through Cc_b while the
+slow clamp was half released. The built order clamps g1b as soon as B stops (XLB2 on low_f) and
+lets it go only once out_b has settled (XLB on low_s). The runs are in scratch folders of the range
+testbench with every node written out; the figures of the built design at every corner are those
+of the sign-off run below.
+
+**The inverter's input swing at the reduced range's drive.** With the drawn split core at ss_cold
+and 1.98 V, 1.32 V the first build's flip run read 1.452 V on the inverter PMOS (XMP) against
+1.283 V on M3. The reduced range compresses where segment A's inverter clips, 2.5 to 3 dB of drive
+later than the full range compresses (range_drive_order reads the full range's compression there),
+and 3 dB past that the input swing at XMP's gate reaches -0.40 to +0.94 V with vdrv at 1.015 V. At
+the same drive the full range reads 1.347 V and at 3 dB less 1.155 V. The reduced range's input
+P1dB falls only with a higher voltage gain of A's inverter, so two attempts cut Cc_A, which loads A's
+output (extracted core, scratch runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cc_A
+     - XMP peak, ss_cold 1.98 V (V)
+     - Reduced input P1dB there (dBm)
+     - Reduced P1dB, tt (dBm)
+     - Power at 0 dBm, tt (mW)
+   * - 1.94 pF (built)
+     - 1.452
+     - -2.30
+     - see the sign-off run
+     - see the sign-off run
+   * - 1.3 pF
+     - 1.391
+     - -3.23
+     - not run
+     - not run
+   * - 1.0 pF
+     - 1.340
+     - -4.02
+     - 3.66
+     - 14.09
+
+1.0 pF lowered the inverter's peak by 0.11 V but took the reduced P1dB at tt to 3.66 dBm, which
+would leave ss_hot under 3 dBm, and the power at 0 dBm over 14 mW, and it still read over 1.32 V.
+A third attempt lowered the driver rail in the reduced range instead, which should lower XMP's
+Vgs at 1.32 V but not at 1.08 V, where the rail is already in drop-out: a 10 um NMOS on low_f
+shorted a third of the regulator's string (XRS1). At ss_cold with 1.98 V and 1.32 V (extracted,
+built clamps) XMP still read 1.437 V and the reduced input P1dB moved only to -2.33 dBm, because the
+inverter clips against its own swing before the rail, and at tt the reduced P1dB fell to 5.66 dBm.
+Cc_A stays at 1.94 pF with the full regulator string, and the stress row of the range is left open
+(signoff/pending) with these three attempts. A remedy must keep the reduced range's input P1dB
+within about 1 dB of the full range's, which the split as drawn does not, mostly because d1's
+capacitance takes 2 dB of segment A's gain (below).
+
+**Extraction costs the reduced range 2 dB of gain.** At ss_cold the reduced range's gain read
+9.62 dB on the schematic core, 8.95 dB on the drawn core's devices without its wiring capacitance
+and 7.68 dB with it (sparam, scratch copies). The full range lost 1.0 dB. In the reduced range
+segment A's 40 fingers drive d1, which carries B's 104 drains, M2's sources and 258 fF of plate
+capacitance (133 fF to vss, 125 fF to d2), against M2's source impedance at a third of the full
+range's current. This also raises the reduced range's input P1dB and so its stress drive.
+
+**The range testbench.** benches/range.sp sweeps the reduced range with the power bench's method
+(it ends at the step where the gain has fallen 1 dB) over the levels of benches/range_levels.inc,
+1 dB apart from -16 to -10 dBm, where the reduced range passes 0 dBm output at every corner. The
+power at 0 dBm is read between the two steps around it, on the output's amplitude, because the
+rails' currents of a class-AB stage rise with it. With flip = 1 the same run goes on with the
+changes of range at the sweep's own stress drive. A first window 20 dB under that drive and a
+second 3 dB under it read the full range's compression there (range_drive_order): 1 dB or more
+means that the full range compresses first, so the reduced range's stress drive is the larger of
+the two. It read 1.79 to 3.06 dB. In ``make signoff`` of the working tree on the circuits that
+built the range, the three sweeps at the slow corners and tt took 189 to 255 s each and the five
+runs with the changes of range 650 to 753 s each, 4163 s in all (69 core-minutes against the 40
+budgeted). signoff started them after every other row, so they set the end of the spec check.

@@ -10,7 +10,7 @@ real-number model's structure was checked the same way before the model was writ
 The signed-off design was run again on a clean clone, and at ff_hot with ammeters in a scratch
 copy (P1 and P2). Last, the released design was run over mismatch at the slow corners and its
 netlists were read with the kit's sheet resistance and capacitance (L1 to L3 and L5). The
-mechanism chosen for the reduced output-power range was worked through before it is built (N1 to
+mechanism chosen for the reduced output-power range was worked through before it was built (N1 to
 N11, in their own table at the end).
 
 The table keeps each finding that held, how the design answers it now, and the testbench or test
@@ -361,15 +361,15 @@ characteristics.
 Reduced output-power range
 --------------------------
 
-The range pin is not built yet. The mechanism chosen from the scratch runs in the design notes
-(Reduced output-power range) is a segment of M1 and of the inverter that is truly off with low
-high: a quarter of M1 and 3/8 of the inverter stay on, the rest of M1 has its gate clamped to vss
-and the rest of the inverter loses its supply through a PMOS switch. That plan was worked through
-again at the worst corners, partly by hand and partly in scratch runs of the schematic core with
-low flipped under drive. Its findings below must be answered before the range is built. The
-findings of the range's first plan hold for it as well: no switch whose gate drive at 1.08 V and
--40 C falls under threshold, compression read from a sweep carried past the first clip, stress of
-either range at the larger of the two stress drives, and the range's CPU within its budget.
+The mechanism chosen from the scratch runs in the design notes (Reduced output-power range) is a
+segment of M1 and of the inverter that is truly off with low high. The plan, with a quarter of M1
+and 3/8 of the inverter left on, was worked through again at the worst corners before it was
+built, partly by hand and partly in scratch runs of the schematic core with low flipped under
+drive. The findings of the range's first plan hold for it as well: no switch whose gate drive at
+1.08 V and -40 C falls under threshold, compression read from a sweep carried past the first clip,
+stress of either range at the larger of the two stress drives, and the range's CPU within its
+budget. The figures in the last column are from ``make signoff`` in the working tree on the
+circuits of the commit that built the range, pa_stack extracted, unless a scratch run is named.
 
 .. list-table::
    :header-rows: 1
@@ -377,7 +377,7 @@ either range at the larger of the two stress drives, and the range's CPU within 
    * - ID
      - Severity
      - Failing case
-     - Fix to build
+     - Fix or answer
      - Covered by
    * - N1
      - critical
@@ -385,82 +385,89 @@ either range at the larger of the two stress drives, and the range's CPU within 
        1.516 V and M2 1.332 V, against 1.347 and 1.256 V settled at the same drive (schematic).
        The off segment's gate is let go while its Cc is still charging, overshoots to 0.695 V
        against 0.595 V and turns that segment on with the drive already there.
-     - Release in order: the inverter part's supply and output first, then the gate clamp on a
-       slower filter of its own, so the gate ramps over several hundred ns.
-     - The range testbench, low falling at the larger drive, peaks over the 300 ns after the
-       edge, every corner at 1.98 V and 1.32 V.
+     - Built in order: low_f switches B's supply and output and clamps g1b at once through XLB2,
+       and XLB on low_s lets g1b go a few hundred ns after out_b has come back. The slow clamp
+       alone, and slower filters, still overshot (1.431 to 1.514 V on M3, design notes). With
+       the built order the schematic core read 1.356 V on M3, the settled full range's own peak.
+     - stress_range: M3 1.280 V and M2 1.230 V at ss_cold, every corner 1.279 V or less on the
+       stack.
    * - N2
      - major
      - ss_cold, low rising under drive: the switched inverter part drops about 2.5 mA at once,
        vdrv overshoots by 85 mV and the inverter PMOS reads 1.309 V. Held in the reduced range it
        reads 1.2815 V at ss_hot (schematic; the driver gets no extraction).
-     - A load step on the driver rail slower than the rail loop (it crosses at 29 to 40 MHz), and
-       the input swing held level between ranges.
-     - The same run with low rising, driver peaks printed, at ss_cold and ss_hot.
+     - low_f's capacitor raised to 1.1 pF, so the load steps over about 130 ns. The inverter PMOS
+       then read 1.318 V at ss_cold on the schematic core, against 1.328 V before. With the drawn
+       core the reduced range's drive is higher, and the PMOS reads 1.443 V at ss_cold and 1.422 V
+       at ss_hot, mostly from the input swing itself (below). Open.
+     - stress_range, in signoff/pending.
    * - N3
      - major
      - ff_hot, full range at the reduced range's larger drive: M2 at 1.325 V on the schematic
        core. The extracted core read 57 mV less at the present design's own drive, which would
        leave about 1.278 V with the fast corners' mismatch spread, 2 mV inside the budget.
-     - Extract the split core and run this case on it before building the rest.
-     - The range testbench at ff_hot, extracted; a recorded mismatch run of the flip at the fast
-       corners.
+     - The split core was drawn and extracted first. At ff_hot the flip run reads 1.278 V on M2
+       and at ff_cold 1.261 V. The mismatch run of the flip at the fast corners was not made.
+     - stress_range at ff_cold and ff_hot.
    * - N4
      - major
      - ss_hot: the split takes 0.39 dB off the full range's P1dB on the schematic (9.925 to
        9.538 dBm), which would leave about 9.09 dBm extracted, under the 9.5 dBm budget, and the
        lowest mismatch sample near 8.78 dBm.
-     - Find where the 0.39 dB goes (the supply switch's 11 mV in drop-out is only part of it) and
-       give it back before the range is built.
-     - power at ss_hot, extracted; make mismatch.
+     - 40 fingers on segment A instead of 36 halve the loss on the schematic (9.709 against
+       9.924 dBm). Extracted, ss_hot reads 9.183 dBm against 9.48 dBm before the split, under
+       the 9.5 dBm budget and over the 9 dBm limit. make mismatch was not run on the split.
+     - p1db at ss_hot.
    * - N5
      - major
      - ss_hot: the reduced range's P1dB is 3.35 dBm on the schematic core, and the present design
        loses 0.44 dB to extraction there, so about 2.9 dBm against the 3 dBm row.
-     - 38 to 40 fingers in the segment that stays on, about 0.03 mW a finger at 0 dBm output.
-     - The range testbench at ss_hot, extracted.
+     - 40 fingers on segment A.
+     - p1db_low: 3.936 dBm at ss_hot, 4.933 at ss_cold, 5.831 at tt.
    * - N6
      - major
      - CPU: a reduced sweep takes 315 to 390 s and a transient with both changes of range 232 to
        248 s. signoff runs a bench at each corner's own rails and again at 1.98 V and 1.32 V, so
        the range testbench alone would need 92 to 107 core-minutes against its 40, on top of the
        216 core-minutes that CI now takes.
-     - End the reduced sweep shortly after compression as the power bench does, carry it further
-       only in a recorded run, set the flip's hold times from one recorded settling run, leave the
-       power bench's run with low high out and fit the reduced range's model outside CI. Then
-       budget again from measured times.
-     - The recorded CPU time of each testbench and of CI.
+     - The reduced sweep ends at compression as the power bench does. The range testbench runs
+       its sweep alone at the slow corners' and tt's own rails, and the sweep with the changes of
+       range at 1.98 V and 1.32 V only, where p1db_low_fast also reads the fast corners. The power
+       testbench is not run with low high, and the reduced range's model is fitted at three
+       corners. The range testbench still took 4163 s (69 core-minutes) in the sign-off run.
+     - The README's CPU table.
    * - N7
      - minor
      - The low filter, planned like pd's at about 30 ns, also drives the supply switch's 600 um
        gate and two hv switches, and measured 76 to 90 ns.
-     - State the measured time constant, or buffer the filtered node.
-     - The flip run prints the filtered node.
+     - low_f now takes about 130 ns by hand, on purpose (N2). The flip run prints low_s at the
+       end of each window.
+     - The range testbench.
    * - N8
      - minor
      - A fixture that holds low at vddl from time 0 puts 1.32 V on the supply switch's gate while
        vddl is still 0 at start-up, and start-up with low high was not planned as a run.
-     - Drive low through 1 kohm with a real edge, following vddl. Start-up with low high read
-       1015 to 1360 ns at every corner that way (schematic).
-     - startup with low high at every corner.
+     - The fixture drives low from vddl through 1 kohm, so it follows vddl as it ramps.
+     - startup_low: 1015 to 1359 ns.
    * - N9
      - minor
      - The off inverter part's rail is pumped down by the drive, to 0.0009 V at +6 dBm input at
        ff_hot, so the supply switch reads 1.319 V across gate and drain.
-     - Print the switch's peak over the sweep, or turn the part off at its gates.
-     - The range sweep.
+     - The switch XSB is one of the devices whose peaks stress.inc takes, in every testbench
+       that reads stress.
+     - stress and stress_range (XSB at most 1.146 V in the flip runs, at ss_hot).
    * - N10
      - minor
      - Power-down from the reduced range was planned at ff_hot alone, but the power-down stress
        row holds at every corner, and the reduced range's drive is the larger one.
-     - End the flip run with a power-down edge at every corner.
-     - The range testbench at every corner.
+     - The flip run ends with a power-down edge from the reduced range at every corner.
+     - stress_range; powerdown_current_low at ff_hot (13.04 uA).
    * - N11
      - minor
      - The reduced range's gain rises 2.4 dB before 0 dBm output at tt (10.33 dB small-signal,
        12.73 dB at +0.7 dBm output).
      - None while the radio's modulation has a constant envelope.
-     - The range sweep prints every step.
+     - The range testbench prints expansion_db.
 
 The same runs found these parts sound: Rb (Cc + Cg) near 10 ns in both segments, the power at 0
 dBm output at tt (13.68 mW, and 13.69 mW with 300-cycle steps near it), the off segment's idle

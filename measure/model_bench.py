@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model agreement bench: block runs, the model's fit, and its P1dB against the transistors."""
+"""Model agreement bench: block runs, the model's fit, and its P1dB against the transistors, in the
+full range or, with SIGNOFF_LOWSEL=1, in the reduced range."""
 
 import cmath
 import math
@@ -21,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 F0 = waves.FREQ_HZ
 POINTS_PER_CYCLE = 40
 
-# the power bench's drive levels, which the transistor sweep takes from benches/sweep.inc
+# the power bench's drive levels, which the transistor sweep takes from benches/levels.inc
 SWEEP_LEVELS = (-30.0, -24.0, -13.0, -10.0, -8.5, -7.0, -5.5, -4.0, -2.5, -1.0, 2.0)
 WIDEST_BRACKET_DB = 1.5
 
@@ -29,7 +30,7 @@ WIDEST_BRACKET_DB = 1.5
 DRIVER_LEVELS = (-30.0, -13.0, -8.5, -6.0, -4.0, -2.0, 0.0, 2.5)
 DRIVER_CYCLES = 60
 
-# stack run: the driver's g1 waveforms, then the largest one scaled up to saturate the stack
+# stack run: the driver's g1 and g1b waveforms, then the largest pair scaled up to saturate the stack
 STACK_OVERDRIVE = (1.4, 2.0, 2.8)
 STACK_SOURCE_GAIN = 1.2
 STACK_CYCLES = 150
@@ -43,6 +44,13 @@ SIMULATIONS = 4
 POWERDOWN_LEVEL = -2.0
 POWERDOWN_OFF_CYCLES = 100
 POWERDOWN_ON_CYCLES = 300
+
+DESIGN_NAMES = ("mirror_ratio_a", "mirror_copy_a", "mirror_ratio_b", "mirror_copy_b", "bench_current")
+PARAM_FILES = ("appian_pa.params", "appian_pa_low.params")
+
+# g1b's swing against g1's at the driver run's smallest step that tells the ranges apart, about
+# 0.8 in the full range and under 0.1 in the reduced range
+RANGE_SWING_RATIO = 0.3
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                    r"Unable to find definition|Unable to open", re.M)
@@ -72,6 +80,62 @@ def write_params(path, values):
     Path(path).write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
 
 
+def read_design(path):
+    design = read_params(path)
+    if missing := [name for name in DESIGN_NAMES if name not in design]:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return design
+
+
+def output_range(text):
+    """SIGNOFF_LOWSEL as 0 for the full range (also when unset) or 1 for the reduced range."""
+    if not text.strip():
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LOWSEL = '{text}' is not 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"SIGNOFF_LOWSEL = '{text}' is not 0 or 1")
+    return int(value)
+
+
+def design_idle(design, low):
+    """The stack's idle current that the mirrors set, segment A's alone in the reduced range."""
+    ratio = design["mirror_ratio_a"] * design["mirror_copy_a"]
+    if not low:
+        ratio += design["mirror_ratio_b"] * design["mirror_copy_b"]
+    return ratio * design["bench_current"]
+
+
+def playback(driver_rows, low):
+    """g1 and g1b harmonics of every stack step, turned so that g1's fundamental is real.
+
+    The driver's steps come first, then the largest one scaled by STACK_OVERDRIVE. g1b keeps its
+    phase against g1, and is zero in the reduced range.
+    """
+    steps = []
+    for row in driver_rows:
+        first = row["g1"][0]
+        turn = first / abs(first)
+        g1 = [harmonic / turn ** order for order, harmonic in enumerate(row["g1"], 1)]
+        g1b = [0j] * len(g1) if low else [harmonic / turn ** order for order, harmonic in enumerate(row["g1b"], 1)]
+        steps.append((g1, g1b))
+    last_g1, last_g1b = steps[-1]
+    steps += [([harmonic * scale for harmonic in last_g1], [harmonic * scale for harmonic in last_g1b])
+              for scale in STACK_OVERDRIVE]
+    return steps
+
+
+def check_range(driver_rows, low):
+    """g1b's swing against g1's at the smallest step, refused where it is not the range's."""
+    ratio = abs(driver_rows[0]["g1b"][0] / driver_rows[0]["g1"][0])
+    if low and ratio > RANGE_SWING_RATIO or not low and ratio < RANGE_SWING_RATIO:
+        raise MeasureError(f"g1b swings {ratio:.3f} of g1 in the driver run, so the decks did not run in the "
+                           f"{'reduced' if low else 'full'} range")
+    return ratio
+
+
 def pwl(levels, cycles):
     """Held steps with a two-cycle edge into each, as a PWL list."""
     points, start = ["0 0"], 0.0
@@ -82,9 +146,9 @@ def pwl(levels, cycles):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd, vddl):
+    def __init__(self, folder, header, netlist, vdd, vddl, low):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
-        self.vdd, self.vddl = vdd, vddl
+        self.vdd, self.vddl, self.low = vdd, vddl, low
 
     def deck(self, name, title, lines, body=None):
         body = body or ROOT / f"benches/model/{name}.inc"
@@ -98,6 +162,8 @@ class Bench:
                 f".csparam tstep={1 / F0 / POINTS_PER_CYCLE:.10e}",
                 *lines,
                 f'.include "{body}"',
+                # benches/fixture.inc sets lowsel=0, and the last .param wins
+                f".param lowsel={self.low}",
                 ".end", ""]
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(text))
@@ -135,49 +201,49 @@ class Bench:
             f".csparam steps={len(amplitudes)}",
             f"venv env 0 pwl({shape})"])
         rows = []
-        for block in waves.read_blocks(self.folder / "driver.txt", ("time", "src", "g1", "iddl")):
+        for block in waves.read_blocks(self.folder / "driver.txt", ("time", "src", "g1", "g1b", "iddl")):
             time = block["time"]
-            source = waves.harmonic(time, block["src"])
-            harmonics = [waves.harmonic(time, block["g1"], order=order) for order in (1, 2, 3)]
-            rows.append({"src": source, "g1": harmonics, "iddl": waves.period_mean(time, block["iddl"])})
+            rows.append({"src": waves.harmonic(time, block["src"]),
+                         **{gate: [waves.harmonic(time, block[gate], order=order) for order in (1, 2, 3)]
+                            for gate in ("g1", "g1b")},
+                         "iddl": waves.period_mean(time, block["iddl"])})
         if len(rows) != len(DRIVER_LEVELS):
             raise MeasureError(f"the driver run wrote {len(rows)} steps, not {len(DRIVER_LEVELS)}")
         return rows
 
     def stack(self, driver_rows, vdd, design):
-        """g1 waveforms of the driver run played back into pa_stack alone at this stack rail."""
-        waves_g1 = []
-        for row in driver_rows:
-            first = row["g1"][0]
-            turn = first / abs(first)
-            waves_g1.append([harmonic / turn ** order for order, harmonic in enumerate(row["g1"], 1)])
-        waves_g1 += [[harmonic * scale for harmonic in waves_g1[-1]] for scale in STACK_OVERDRIVE]
+        """g1 and g1b waveforms of the driver run played back into pa_stack alone at this stack rail."""
+        steps = playback(driver_rows, self.low)
 
         tag = f"stack_{vdd:.2f}".replace(".", "v")
         lines = [f".param vdd={vdd:.6g}",
-                 f".param ref_current={design['mirror_copy'] * design['bench_current']:.9g}"]
+                 f".param ref_current={design['mirror_copy_a'] * design['bench_current']:.9g}",
+                 f".param ref_current_b={design['mirror_copy_b'] * design['bench_current']:.9g}"]
         stop = 0.0
-        for order in range(3):
-            for part in ("re", "im"):
-                # harmonic(t) is the complex amplitude of Re(c exp(j w t)) = re cos - im sin
-                levels = [STACK_SOURCE_GAIN * (row[order].real if part == "re" else -row[order].imag) for row in waves_g1]
-                shape, stop = pwl(levels, [STACK_CYCLES] * len(levels))
-                lines.append(f"venv{order + 1}{part} e{order + 1}{part} 0 pwl({shape})")
+        for gate, segment in enumerate("ab"):
+            for order in range(3):
+                for part in ("re", "im"):
+                    # harmonic(t) is the complex amplitude of Re(c exp(j w t)) = re cos - im sin
+                    levels = [STACK_SOURCE_GAIN * (step[gate][order].real if part == "re" else -step[gate][order].imag)
+                              for step in steps]
+                    shape, stop = pwl(levels, [STACK_CYCLES] * len(levels))
+                    name = f"{segment}{order + 1}{part}"
+                    lines.append(f"venv{name} {name} 0 pwl({shape})")
         lines += [f".csparam tstop={stop + 1 / F0:.10e}",
                   f".csparam points={POINTS_PER_CYCLE * STACK_CYCLES}",
-                  f".csparam steps={len(waves_g1)}"]
+                  f".csparam steps={len(steps)}"]
 
         # one deck body for every rail, each writing its own file
         body = self.folder / f"{tag}.inc"
         body.write_text((ROOT / "benches/model/stack.inc").read_text().replace("wrdata stack.txt", f"wrdata {tag}.txt"))
         self.simulate(tag, f"pa_stack large-drive run at {vdd:.2f} V", lines, body)
         rows = []
-        for block in waves.read_blocks(self.folder / f"{tag}.txt", ("time", "g1", "drain", "out", "idd")):
+        for block in waves.read_blocks(self.folder / f"{tag}.txt", ("time", "g1", "g1b", "drain", "out", "idd")):
             time = block["time"]
-            g1, out = waves.harmonic(time, block["g1"]), waves.harmonic(time, block["out"])
-            rows.append({"g1": g1, "out": out, "idd": waves.period_mean(time, block["idd"])})
-        if len(rows) != len(waves_g1):
-            raise MeasureError(f"the stack run at {vdd} V wrote {len(rows)} steps, not {len(waves_g1)}")
+            rows.append({"g1": waves.harmonic(time, block["g1"]), "g1b": waves.harmonic(time, block["g1b"]),
+                         "out": waves.harmonic(time, block["out"]), "idd": waves.period_mean(time, block["idd"])})
+        if len(rows) != len(steps):
+            raise MeasureError(f"the stack run at {vdd} V wrote {len(rows)} steps, not {len(steps)}")
         return rows
 
     def powerdown(self):
@@ -204,6 +270,7 @@ class Bench:
         body = self.folder / "sweep.inc"
         body.write_text((ROOT / "benches/model/sweep.inc").read_text()
                         .replace("../fixture.inc", str(ROOT / "benches/fixture.inc"))
+                        .replace("../levels.inc", str(ROOT / "benches/levels.inc"))
                         .replace("../sweep.inc", str(sweep_body)))
         self.simulate("sweep", "appian_pa drive sweep of the model bench", [], body)
         steps = sweep.read_sweep(self.folder / "sweep.txt")
@@ -215,8 +282,8 @@ class Bench:
         return steps
 
 
-def fit(design, temp, vdd, vddl, s21, driver_rows, stack_runs, powerdown):
-    """The model's parameter file from the block runs of one corner."""
+def fit(design, low, temp, vdd, vddl, s21, driver_rows, stack_runs, powerdown):
+    """The model's parameter file of one range from the block runs of one corner."""
     gain_db = 20 * math.log10(abs(s21))
 
     # stack: the corner's own rail first
@@ -241,7 +308,7 @@ def fit(design, temp, vdd, vddl, s21, driver_rows, stack_runs, powerdown):
     # rail currents
     off, on, drive = powerdown
     idle = own[0]["idd"] - off["idd"]
-    bias_factor = idle / (design["mirror_ratio"] * design["mirror_copy"] * design["bench_current"])
+    bias_factor = idle / design_idle(design, low)
     out = np.array([abs(row["out"]) for row in own])
     sat = stack["out_per_v"] * (vdd - stack["knee_v"])
     model_out = model_fit.stage(u_stack, stack["expand"], stack["expand_v"], sat, stack["smooth"])
@@ -252,9 +319,8 @@ def fit(design, temp, vdd, vddl, s21, driver_rows, stack_runs, powerdown):
         [np.ones_like(g1_driver), g1_driver, g1_driver ** 2], [row["iddl"] for row in driver_rows])
 
     params = {
-        "temp_c": temp, "vdd_fit": vdd, "vddl_fit": vddl,
-        "mirror_ratio": design["mirror_ratio"], "mirror_copy": design["mirror_copy"],
-        "bench_current": design["bench_current"],
+        "temp_c": temp, "vdd_fit": vdd, "vddl_fit": vddl, "low": low,
+        **{name: design[name] for name in DESIGN_NAMES},
         "gain_db": gain_db, "phase_deg": math.degrees(cmath.phase(s21)),
         "drv_expand": drv_expand, "drv_expand_v": drv_expand_v,
         "drv_sat_v": drv_sat_v, "drv_smooth": drv_smooth, "drv_pm_deg": drv_pm_deg, "drv_pm_v": drv_pm_v,
@@ -271,16 +337,19 @@ def fit(design, temp, vdd, vddl, s21, driver_rows, stack_runs, powerdown):
                     "stack_gain_per_v_db": stack["gain_per_v"], "stack_knee_v": stack["knee_v"]}
 
 
-def simulate_model(folder, params_path, temp, vdd, vddl, levels):
-    """The model's sweep testbench in Icarus through the given levels: its output and exit code."""
+def simulate_model(folder, params_path, temp, vdd, vddl, levels, low=0):
+    """The model's sweep testbench in Icarus through the given levels in one range: its output and exit code."""
     folder = Path(folder)
+    files = ["none", "none"]
+    files[low] = str(Path(params_path).resolve())
     level_file = folder / "model_levels.txt"
     level_file.write_text("".join(f"{level:.6f}\n" for level in levels))
     binary = folder / "model_sweep.vvp"
     top = "-Pappian_pa_sweep."
     compile_run = subprocess.run(
         ["iverilog", "-g2012", "-o", str(binary),
-         f'{top}PARAM_FILE="{Path(params_path).resolve()}"', f'{top}LEVEL_FILE="{level_file}"',
+         f'{top}PARAM_FILE="{files[0]}"', f'{top}LOW_PARAM_FILE="{files[1]}"', f"{top}LOW={low}",
+         f'{top}LEVEL_FILE="{level_file}"',
          f"{top}TEMP_C={float(temp)}", f"{top}VDD={float(vdd)}", f"{top}VDDL={float(vddl)}",
          str(ROOT / "model/appian_pa.sv"), str(ROOT / "model/sweep_tb.sv")],
         capture_output=True, text=True)
@@ -290,9 +359,9 @@ def simulate_model(folder, params_path, temp, vdd, vddl, levels):
     return result.stdout + result.stderr, result.returncode
 
 
-def run_model(folder, params_path, temp, vdd, vddl, levels):
+def run_model(folder, params_path, temp, vdd, vddl, levels, low=0):
     """The model through the given levels, as sweep steps."""
-    text, returncode = simulate_model(folder, params_path, temp, vdd, vddl, levels)
+    text, returncode = simulate_model(folder, params_path, temp, vdd, vddl, levels, low)
     (Path(folder) / "model_sweep.log").write_text(text)
     return model_steps(text, returncode, vdd, vddl, len(levels))
 
@@ -335,10 +404,11 @@ def measure():
     if missing := [name for name, value in environment.items() if not value]:
         raise MeasureError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set")
     temp, vdd, vddl = (float(environment[name]) for name in ("TEMP", "VDD", "VDDL"))
-    design = read_params(ROOT / "model/design.params")
-    bench = Bench(folder, environment["HEADER"], environment["NETLIST"], vdd, vddl)
+    low = output_range(os.environ.get("SIGNOFF_LOWSEL", ""))
+    design = read_design(ROOT / "model/design.params")
+    bench = Bench(folder, environment["HEADER"], environment["NETLIST"], vdd, vddl, low)
 
-    # the stack runs play back the driver run's g1, the other decks stand alone
+    # the stack runs play back the driver run's g1 and g1b, the other decks stand alone
     supplies = [vdd] + [rail for rail in STACK_SUPPLIES if abs(rail - vdd) > 0.01]
     with ThreadPoolExecutor(max_workers=SIMULATIONS) as pool:
         sweep_run = pool.submit(bench.transistor_sweep)
@@ -346,15 +416,16 @@ def measure():
         powerdown_run = pool.submit(bench.powerdown)
         ac_run = pool.submit(bench.ac)
         driver_rows = driver_run.result()
+        swing_ratio = check_range(driver_rows, low)
         stack_runs = [(rail, pool.submit(bench.stack, driver_rows, rail, design)) for rail in supplies]
         stack_runs = [(rail, run.result()) for rail, run in stack_runs]
         s21, powerdown, steps = ac_run.result(), powerdown_run.result(), sweep_run.result()
 
-    params, quality = fit(design, temp, vdd, vddl, s21, driver_rows, stack_runs, powerdown)
-    params_path = folder / "appian_pa.params"
+    params, quality = fit(design, low, temp, vdd, vddl, s21, driver_rows, stack_runs, powerdown)
+    params_path = folder / PARAM_FILES[low]
     write_params(params_path, params)
 
-    model = p1db(run_model(folder, params_path, temp, vdd, vddl, SWEEP_LEVELS), "the model")
+    model = p1db(run_model(folder, params_path, temp, vdd, vddl, SWEEP_LEVELS, low), "the model")
     transistors = p1db(steps, "the transistors")
     return {
         "model_p1db_dbm": model["p1db_dbm"],
@@ -367,6 +438,7 @@ def measure():
         "model_gain_db": model["gain_ss_db"],
         "transistor_gain_db": transistors["gain_ss_db"],
         **quality,
+        "driver_g1b_over_g1": swing_ratio,
     }
 
 

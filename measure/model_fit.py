@@ -43,6 +43,8 @@ def _best(residual, starts, lower, upper):
 # bounds of expand, expand_v, smooth
 SHAPE_LOWER = [-0.9, 1e-3, 0.4]
 SHAPE_UPPER = [10.0, 20.0, 12.0]
+# bound of the stack gain's slope with the rail, dB a volt
+SLOPE_DB_PER_V = 20.0
 
 
 def fit_stage(drive, out, gain):
@@ -74,8 +76,8 @@ def fit_stack(runs):
     """Shape shared by every supply, small-signal gain and saturated output following the rail.
 
     runs is a list of (vdd, g1 amplitudes, load amplitudes), at two supplies or more, each with
-    its smallest step first. The gain moves by gain_per_v dB a volt from the first run's, and the
-    saturated output is out_per_v (vdd - knee_v).
+    its smallest step first. The gain is the first run's at its smallest step and moves by
+    gain_per_v dB a volt from it, and the saturated output is out_per_v (vdd - knee_v).
     Returns a dict of the fitted values and the worst error in dB.
     """
     supplies = sorted({round(float(vdd), 6) for vdd, _, _ in runs})
@@ -84,14 +86,17 @@ def fit_stack(runs):
     rows = [(float(vdd), _positive(g1, "g1"), _positive(out, "output")) for vdd, g1, out in runs]
     if any(g1.size != out.size or g1.size < 5 for _, g1, out in rows):
         raise MeasureError("every stack run needs five or more steps, as many g1 as load amplitudes")
-    reference = rows[0][0]
-    small = [(vdd, db20(out[0] / g1[0])) for vdd, g1, out in rows]
-    slope, offset = np.polyfit([vdd - reference for vdd, _ in small], [gain for _, gain in small], 1)
-    gain = 10 ** (offset / 20)
+    reference, own_g1, own_out = rows[0]
+    gain = float(own_out[0] / own_g1[0])
+    small = [(vdd - reference, db20(out[0] / g1[0])) for vdd, g1, out in rows]
+    small_slope = np.polyfit(*zip(*small), 1)[0]
     top = max(out.max() for _, _, out in rows)
 
+    # The slope is fitted with the shape, because driven hard the stack's gain moves less with
+    # the rail than at its smallest step, most with segment A alone. The model uses the gain at
+    # its own rail only, so the slope serves the knee fit and nothing else.
     def residual(x):
-        expand, expand_v, smooth, out_per_v, knee_v = x
+        expand, expand_v, smooth, out_per_v, knee_v, slope = x
         parts = []
         for vdd, g1, out in rows:
             u = gain * 10 ** (slope * (vdd - reference) / 20) * g1
@@ -99,13 +104,14 @@ def fit_stack(runs):
             parts.append(20 * np.log10(stage(u, expand, expand_v, sat, smooth) / out))
         return np.concatenate(parts)
 
-    starts = [[e, v * top, p, k, knee] for e in (0.0, 0.5) for v in (0.3, 1.0) for p in (1.5, 4.0)
+    small_slope = float(np.clip(small_slope, -SLOPE_DB_PER_V, SLOPE_DB_PER_V))
+    starts = [[e, v * top, p, k, knee, small_slope] for e in (0.0, 0.5) for v in (0.3, 1.0) for p in (1.5, 4.0)
               for k, knee in ((1.0, 0.3), (0.6, -0.6))]
-    lower = SHAPE_LOWER[:2] + [SHAPE_LOWER[2], 0.05, -3.0]
-    upper = SHAPE_UPPER[:2] + [SHAPE_UPPER[2], 5.0, min(supplies) - 0.05]
+    lower = SHAPE_LOWER[:2] + [SHAPE_LOWER[2], 0.05, -3.0, -SLOPE_DB_PER_V]
+    upper = SHAPE_UPPER[:2] + [SHAPE_UPPER[2], 5.0, min(supplies) - 0.05, SLOPE_DB_PER_V]
     fit = _best(residual, starts, lower, upper)
-    expand, expand_v, smooth, out_per_v, knee_v = (float(value) for value in fit.x)
-    return {"vdd": reference, "gain": float(gain), "gain_per_v": float(slope), "expand": expand,
+    expand, expand_v, smooth, out_per_v, knee_v, slope = (float(value) for value in fit.x)
+    return {"vdd": reference, "gain": gain, "gain_per_v": slope, "expand": expand,
             "expand_v": expand_v, "smooth": smooth, "out_per_v": out_per_v, "knee_v": knee_v,
             "error_db": float(np.max(np.abs(fit.fun)))}
 

@@ -3,17 +3,20 @@
 // Each evaluation takes the source's envelope (open-circuit peak volts and phase) and gives the
 // envelope at the 50 ohm load with the current from each rail. The driver and the stack are two
 // saturating stages in cascade, each a Rapp law with a class-AB gain expansion ahead of it, and
-// the stack's saturated output follows the stack rail through its knee. Every number comes from a
-// parameter file fitted to block simulations at one corner. Enable low or a rail still below its
+// the stack's saturated output follows the stack rail through its knee. Every number comes from
+// parameter files fitted to block simulations at one corner, PARAM_FILE for the full range and
+// LOW_PARAM_FILE for the reduced range that low selects. Enable low or a rail still below its
 // range gives no output and only leakage, and an input that the fit cannot answer stops the run.
 
 `timescale 1ns / 1ps
 
 module appian_pa #(
     parameter PARAM_FILE = "appian_pa.params",
+    parameter LOW_PARAM_FILE = "appian_pa_low.params",
     parameter real TEMP_C = 27.0
 ) (
     input wire enable,
+    input wire low,
     input real src_amp,
     input real src_phase,
     input real vdd,
@@ -25,7 +28,7 @@ module appian_pa #(
 );
 
     localparam real PI = 3.14159265358979;
-    localparam integer COUNT = 34;
+    localparam integer COUNT = 37;
 
     // fitted ranges
     localparam real VDD_LOW = 1.62;
@@ -39,10 +42,10 @@ module appian_pa #(
     // devices are past their rating, so the run stops there.
     localparam real RAIL_MARGIN = 0.02;
 
-    // parameter file
+    // parameter files, the full range's in set 0 and the reduced range's in set 1
     string names[COUNT] = '{
-        "temp_c", "vdd_fit", "vddl_fit",
-        "mirror_ratio", "mirror_copy", "bench_current",
+        "temp_c", "vdd_fit", "vddl_fit", "low",
+        "mirror_ratio_a", "mirror_copy_a", "mirror_ratio_b", "mirror_copy_b", "bench_current",
         "gain_db", "phase_deg",
         "drv_expand", "drv_expand_v", "drv_sat_v", "drv_smooth", "drv_pm_deg", "drv_pm_v",
         "stk_gain", "stk_expand", "stk_expand_v", "stk_out_per_v", "stk_knee_v", "stk_smooth",
@@ -51,51 +54,69 @@ module appian_pa #(
         "iddl_q", "iddl_per_g1", "iddl_per_g1_sq",
         "pd_idd", "pd_iddl", "pd_iddl_driven", "pd_drive_v"
     };
-    real values[COUNT];
-    bit seen[COUNT];
+    real values[2][COUNT];
+    bit seen[2][COUNT];
+    bit given[2];
     bit loaded;
+    bit reduced;
 
+    // a value of the set in use
     function automatic real p(input string name);
         for (int i = 0; i < COUNT; i++)
-            if (names[i] == name) return values[i];
+            if (names[i] == name) return values[reduced][i];
         $fatal(1, "appian_pa: no parameter %s", name);
         return 0.0;
     endfunction
 
-    initial begin
+    task automatic load(input int set, input string path);
         integer fd, got, line;
         string name;
         real value;
         bit known;
 
-        fd = $fopen(PARAM_FILE, "r");
-        if (fd == 0) $fatal(1, "appian_pa: cannot open %s", PARAM_FILE);
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "appian_pa: cannot open %s", path);
         line = 0;
         while (!$feof(fd)) begin
             line++;
             got = $fscanf(fd, " %s %f\n", name, value);
             if (got == -1) break;
-            if (got != 2) $fatal(1, "appian_pa: %s line %0d is not 'name value'", PARAM_FILE, line);
+            if (got != 2) $fatal(1, "appian_pa: %s line %0d is not 'name value'", path, line);
             known = 0;
             for (int i = 0; i < COUNT; i++)
                 if (names[i] == name) begin
-                    if (seen[i]) $fatal(1, "appian_pa: %s gives %s twice", PARAM_FILE, name);
-                    values[i] = value;
-                    seen[i] = 1;
+                    if (seen[set][i]) $fatal(1, "appian_pa: %s gives %s twice", path, name);
+                    values[set][i] = value;
+                    seen[set][i] = 1;
                     known = 1;
                 end
-            if (!known) $fatal(1, "appian_pa: %s line %0d names an unknown parameter %s", PARAM_FILE, line, name);
+            if (!known) $fatal(1, "appian_pa: %s line %0d names an unknown parameter %s", path, line, name);
         end
         $fclose(fd);
         for (int i = 0; i < COUNT; i++)
-            if (!seen[i]) $fatal(1, "appian_pa: %s lacks %s", PARAM_FILE, names[i]);
+            if (!seen[set][i]) $fatal(1, "appian_pa: %s lacks %s", path, names[i]);
+
+        // A file given for the other range would pass every other check, so each file says which
+        // range it was fitted in.
+        reduced = set;
+        if (p("low") != set)
+            $fatal(1, "appian_pa: %s was fitted with low = %0g but is given for low = %0d", path, p("low"), set);
 
         // one corner a file, so the temperature must be the fit's own
         if (!(TEMP_C >= p("temp_c") - 1.0 && TEMP_C <= p("temp_c") + 1.0))
             $fatal(1, "appian_pa: TEMP_C = %0.1f C is outside %0.1f to %0.1f C, as %s was fitted at %0.1f C",
-                   TEMP_C, p("temp_c") - 1.0, p("temp_c") + 1.0, PARAM_FILE, p("temp_c"));
+                   TEMP_C, p("temp_c") - 1.0, p("temp_c") + 1.0, path, p("temp_c"));
+        given[set] = 1;
+    endtask
 
-        // The first inputs may come in before the file at time 0. A nonblocking write wakes the
+    // A testbench of one range alone may name the other range's file "none". Selecting that
+    // range then stops the run.
+    initial begin
+        if (PARAM_FILE != "none") load(0, PARAM_FILE);
+        if (LOW_PARAM_FILE != "none") load(1, LOW_PARAM_FILE);
+        if (!given[0] && !given[1]) $fatal(1, "appian_pa: both parameter files are none");
+
+        // The first inputs may come in before the files at time 0. A nonblocking write wakes the
         // evaluation once both are in.
         loaded <= 1'b1;
     end
@@ -132,7 +153,7 @@ module appian_pa #(
         return p("stk_out_per_v") * (headroom > 1e-3 ? headroom : 1e-3);
     endfunction
 
-    real amplitude, phase, u_drv, g1, u_stk, clip, ratio;
+    real amplitude, phase, u_drv, g1, u_stk, clip, ratio, idle;
 
     always @* if (loaded) begin
         // inputs outside the fit
@@ -148,6 +169,16 @@ module appian_pa #(
                    src_amp, DRIVE_HIGH, DRIVE_HIGH);
         if (!(src_phase - src_phase == 0.0))
             $fatal(1, "appian_pa: src_phase = %0.3f rad is not a finite angle", src_phase);
+
+        // range
+        // The circuit takes a few hundred ns to change range (pa_bias's low filter), and the model
+        // changes at once. In power-down an unknown low draws the full range's leakage.
+        if (enable === 1'b1 && low !== 1'b0 && low !== 1'b1)
+            $fatal(1, "appian_pa: low is %b while enabled", low);
+        reduced = low === 1'b1;
+        if (!given[reduced])
+            $fatal(1, "appian_pa: low = %b selects the %0s range, whose parameter file is none",
+                   low, reduced ? "reduced" : "full");
 
         // a negative amplitude is its magnitude half a turn on
         amplitude = src_amp < 0.0 ? -src_amp : src_amp;
@@ -173,9 +204,12 @@ module appian_pa #(
                         + phase_shift(u_stk, p("stk_pm_deg"), p("stk_pm_v"));
 
             // rail currents
-            // The stack idles at the design's mirror ratio, whatever the transistors do.
+            // The stack idles at the design's mirror ratios, whatever the transistors do, and
+            // segment B is held off in the reduced range.
+            idle = p("mirror_ratio_a") * p("mirror_copy_a");
+            if (!reduced) idle = idle + p("mirror_ratio_b") * p("mirror_copy_b");
             clip = expanded(u_stk, p("stk_expand"), p("stk_expand_v")) - out_amp;
-            idd = p("mirror_ratio") * p("mirror_copy") * p("bench_current") * p("stk_bias_factor")
+            idd = idle * p("bench_current") * p("stk_bias_factor")
                   + p("idd_ladder") * vdd / p("vdd_fit")
                   + p("idd_per_out") * out_amp + p("idd_per_out_sq") * out_amp * out_amp
                   + p("idd_per_clip") * clip;

@@ -1,10 +1,12 @@
-// Drives the model through a list of available input levels and prints one line a level:
-// level dBm, load dBm, output phase in degrees, idd and iddl in amperes.
+// Drives the model in one range through a list of available input levels and prints one line a
+// level: level dBm, load dBm, output phase in degrees, idd and iddl in amperes.
 
 `timescale 1ns / 1ps
 
 module appian_pa_sweep #(
     parameter PARAM_FILE = "appian_pa.params",
+    parameter LOW_PARAM_FILE = "appian_pa_low.params",
+    parameter bit LOW = 1'b0,
     parameter LEVEL_FILE = "levels.txt",
     parameter real TEMP_C = 27.0,
     parameter real VDD = 1.8,
@@ -12,10 +14,10 @@ module appian_pa_sweep #(
 );
 
     real src_amp, src_phase, vdd, vddl, out_amp, out_phase, idd, iddl;
-    reg enable;
+    reg enable, low;
 
-    appian_pa #(.PARAM_FILE(PARAM_FILE), .TEMP_C(TEMP_C)) dut (
-        .enable(enable), .src_amp(src_amp), .src_phase(src_phase), .vdd(vdd), .vddl(vddl),
+    appian_pa #(.PARAM_FILE(PARAM_FILE), .LOW_PARAM_FILE(LOW_PARAM_FILE), .TEMP_C(TEMP_C)) dut (
+        .enable(enable), .low(low), .src_amp(src_amp), .src_phase(src_phase), .vdd(vdd), .vddl(vddl),
         .out_amp(out_amp), .out_phase(out_phase), .idd(idd), .iddl(iddl)
     );
 
@@ -24,6 +26,7 @@ module appian_pa_sweep #(
         real level;
 
         enable = 1'b1;
+        low = LOW;
         src_phase = 0.0;
         vdd = VDD;
         vddl = VDDL;

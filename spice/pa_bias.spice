@@ -1,6 +1,6 @@
 * pa_bias: class-AB bias for M1, vbp and the rail regulator for the driver, power-down switches
 
-.subckt pa_bias vddl iref pd ref pd_rc vbp vdrv hg vss
+.subckt pa_bias vddl iref pd low ref ref_b pd_rc low_f low_s vbp vdrv hg vss
 
 * junction areas and perimeters are left unset, so the kit's MOS models compute them
 
@@ -11,6 +11,17 @@
 XRF pd pd_rc vss rppd w=0.5u l=115u b=0
 XCF pd_rc vss cap_cmim w=18u l=18u
 
+* low filter, in two stages so that the range changes in order
+* low_f switches the B inverter's supply and output, and clamps g1b through XLB2, over about
+* 130 ns (by hand, with the gates it drives), far slower than the rail loop, which crosses at 29 to
+* 40 MHz. At 0.5 pF the switched inverter's 2.5 mA left the rail in 80 ns, vdrv overshot by 45 to
+* 60 mV and the inverter PMOS reached 1.33 V at ss_cold with 1.98 V. low_s follows low_f by a few
+* hundred ns and holds XLB, so g1b is let go only once the B inverter drives out_b again.
+XRL1 low low_f vss rppd w=0.5u l=115u b=0
+XCL1 low_f vss cap_cmim w=27u l=27u
+XRL2 low_f low_s vss rppd w=0.5u l=580u b=0
+XCL2 low_s vss cap_cmim w=18u l=18u
+
 * switched rail
 * 160 um: under 45 mV drop at ss_cold with the reference at 3 times the bench current, keeps
 * iref near 0.45 V
@@ -19,9 +30,12 @@ XSW vddl_sw pd_rc vddl vddl sg13_hv_pmos w=160u l=0.4u ng=16
 * mirror, 10 um fingers
 * l=1u: low Vth keeps iref's headroom, long enough that the three outputs match
 XMD iref iref vddl_sw vddl_sw sg13_lv_pmos w=40u l=1u ng=4
-* 3 times the bench current into the 4 reference fingers in pa_stack, so M1 idles as with 3/4
-* of it into one finger
-XMO ref iref vddl_sw vddl_sw sg13_lv_pmos w=120u l=1u ng=12
+* one output for each segment of M1, each 1.5 times the bench current into its two reference
+* fingers in pa_stack, so each segment idles as with 3/4 of the bench current into one finger
+* In the reduced range XMOB's 75 uA runs to vss through Rb_b and the g1b clamp, about 0.09 mW,
+* so the mirror needs no switch.
+XMO ref iref vddl_sw vddl_sw sg13_lv_pmos w=60u l=1u ng=6
+XMOB ref_b iref vddl_sw vddl_sw sg13_lv_pmos w=60u l=1u ng=6
 * 1:1 copy for vbp
 XMV copy_ref iref vddl_sw vddl_sw sg13_lv_pmos w=40u l=1u ng=4
 
@@ -108,6 +122,9 @@ XHU hg vddl_sw vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
 
 * estimated wire loads, removed once the block is drawn
 XWR ref vss cparasitic c=10f
+XWRB ref_b vss cparasitic c=10f
+XWL1 low_f vss cparasitic c=10f
+XWL2 low_s vss cparasitic c=10f
 XWB vbp vss cparasitic c=10f
 XWH hg vss cparasitic c=10f
 XWI iref vss cparasitic c=10f

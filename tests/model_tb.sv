@@ -1,10 +1,13 @@
-// Known answers of the model, one "check NAME pass|fail value" line a check, or one probe input.
+// Known answers of the model in both ranges, one "check NAME pass|fail value" line a check, or one
+// probe input.
 
 `timescale 1ns / 1ps
 
 module model_tb #(
     parameter PARAM_FILE = "model_known.params",
+    parameter LOW_PARAM_FILE = "model_known_low.params",
     parameter real EXPECT_P1DB_DBM = 0.0,
+    parameter real EXPECT_LOW_P1DB_DBM = 0.0,
     parameter bit CHECK_P1DB_VALUE = 1'b0,
     parameter real TEMP_C = 27.0,
     parameter PROBE_INPUT = "none",
@@ -15,10 +18,10 @@ module model_tb #(
     localparam real DRIVE_HIGH = 0.8434;
 
     real src_amp, src_phase, vdd, vddl, out_amp, out_phase, idd, iddl;
-    reg enable;
+    reg enable, low;
 
-    appian_pa #(.PARAM_FILE(PARAM_FILE), .TEMP_C(TEMP_C)) dut (
-        .enable(enable), .src_amp(src_amp), .src_phase(src_phase), .vdd(vdd), .vddl(vddl),
+    appian_pa #(.PARAM_FILE(PARAM_FILE), .LOW_PARAM_FILE(LOW_PARAM_FILE), .TEMP_C(TEMP_C)) dut (
+        .enable(enable), .low(low), .src_amp(src_amp), .src_phase(src_phase), .vdd(vdd), .vddl(vddl),
         .out_amp(out_amp), .out_phase(out_phase), .idd(idd), .iddl(iddl)
     );
 
@@ -28,13 +31,13 @@ module model_tb #(
         $display("check %s %s %0.6g", name, ok ? "pass" : "fail", value);
     endtask
 
-    function automatic real file_value(input string wanted);
+    function automatic real file_value(input string wanted, input string path = PARAM_FILE);
         integer fd, got;
         string name;
         real value;
         bit found;
 
-        fd = $fopen(PARAM_FILE, "r");
+        fd = $fopen(path, "r");
         while (!$feof(fd)) begin
             got = $fscanf(fd, " %s %f\n", name, value);
             if (got == 2 && name == wanted) begin
@@ -43,7 +46,7 @@ module model_tb #(
             end
         end
         $fclose(fd);
-        if (!found) $fatal(1, "model_tb: %s lacks %s", PARAM_FILE, wanted);
+        if (!found) $fatal(1, "model_tb: %s lacks %s", path, wanted);
         return value;
     endfunction
 
@@ -73,16 +76,47 @@ module model_tb #(
         gain = 20.0 * $log10(out_amp / amplitude) + 20.0 * $log10(2.0);
     endtask
 
-    task automatic drive_for(input real wanted, output real amplitude);
-        real low, high;
-        low = 1e-4;
-        high = DRIVE_HIGH;
-        for (int i = 0; i < 80; i++) begin
-            src_amp = (low + high) / 2.0;
-            #1;
-            if (out_amp < wanted) low = src_amp; else high = src_amp;
+    // the output at 1 dB compression in dBm, searched up from 1 mV and then bisected
+    task automatic compression(input real gain_param, output real p1db, output real drop);
+        real gain, amplitude, step, low_drive, high_drive;
+        amplitude = 1e-3;
+        step = 10.0 ** (0.01 / 20.0);
+        gain_at(amplitude, gain);
+        while (gain > gain_param - 1.0 && amplitude * step < DRIVE_HIGH) begin
+            amplitude = amplitude * step;
+            gain_at(amplitude, gain);
         end
-        amplitude = (low + high) / 2.0;
+        low_drive = amplitude / step;
+        high_drive = amplitude;
+        for (int i = 0; i < 60; i++) begin
+            gain_at((low_drive + high_drive) / 2.0, gain);
+            if (gain > gain_param - 1.0) low_drive = (low_drive + high_drive) / 2.0;
+            else high_drive = (low_drive + high_drive) / 2.0;
+        end
+        gain_at((low_drive + high_drive) / 2.0, gain);
+        p1db = 10.0 * $log10(out_amp * out_amp / 100.0 / 1e-3);
+        drop = gain_param - gain;
+    endtask
+
+    // stack idle current of the design at zero drive, from a file's own values
+    function automatic real idle_idd(input string path, input bit segment_b);
+        real ratio;
+        ratio = file_value("mirror_ratio_a", path) * file_value("mirror_copy_a", path);
+        if (segment_b) ratio = ratio + file_value("mirror_ratio_b", path) * file_value("mirror_copy_b", path);
+        return ratio * file_value("bench_current", path) * file_value("stk_bias_factor", path)
+               + file_value("idd_ladder", path) * vdd / file_value("vdd_fit", path);
+    endfunction
+
+    task automatic drive_for(input real wanted, output real amplitude);
+        real low_drive, high_drive;
+        low_drive = 1e-4;
+        high_drive = DRIVE_HIGH;
+        for (int i = 0; i < 80; i++) begin
+            src_amp = (low_drive + high_drive) / 2.0;
+            #1;
+            if (out_amp < wanted) low_drive = src_amp; else high_drive = src_amp;
+        end
+        amplitude = (low_drive + high_drive) / 2.0;
     endtask
 
     task automatic set_rails(input real stack, input real driver);
@@ -109,19 +143,21 @@ module model_tb #(
         else if (input_name == "vddl") vddl = value;
         else if (input_name == "src_amp") src_amp = value;
         else if (input_name == "src_phase") src_phase = value;
+        else if (input_name == "low") low = text == "x" ? 1'bx : text == "z" ? 1'bz : text == "1";
         else $fatal(1, "model_tb: no input %s to probe", input_name);
         #1;
         $display("probe passed %0.6g %0.6g %0.6g %0.6g", out_amp, out_phase, idd, iddl);
     endtask
 
     initial begin
-        real gain, amplitude, step, low, high, p1db, efficiency[3], rails[3];
+        real gain, amplitude, p1db, drop, efficiency[3], rails[3], low_gain_param;
         real stack, driver, first_amp, first_phase, first_idd, first_iddl, turn, worst_turn, at_edge;
         integer bad_values, bad_off, bad_on, bad_amp, bad_current;
         string input_name;
         bit all_off, below;
 
         enable = 1'b1;
+        low = 1'b0;
         src_phase = 0.0;
         vdd = 1.8;
         vddl = 1.2;
@@ -146,23 +182,8 @@ module model_tb #(
         gain_at(1e-4, gain);
         report("small_signal_gain", gain > gain_param - 0.001 && gain < gain_param + 0.001, gain);
 
-        // first drive where the gain falls 1 dB under its small-signal value, then bisect
-        amplitude = 1e-3;
-        step = 10.0 ** (0.01 / 20.0);
-        gain_at(amplitude, gain);
-        while (gain > gain_param - 1.0 && amplitude * step < DRIVE_HIGH) begin
-            amplitude = amplitude * step;
-            gain_at(amplitude, gain);
-        end
-        low = amplitude / step;
-        high = amplitude;
-        for (int i = 0; i < 60; i++) begin
-            gain_at((low + high) / 2.0, gain);
-            if (gain > gain_param - 1.0) low = (low + high) / 2.0; else high = (low + high) / 2.0;
-        end
-        gain_at((low + high) / 2.0, gain);
-        p1db = 10.0 * $log10(out_amp * out_amp / 100.0 / 1e-3);
-        report("gain_at_p1db", gain > gain_param - 1.001 && gain < gain_param - 0.999, gain_param - gain);
+        compression(gain_param, p1db, drop);
+        report("gain_at_p1db", drop > 0.999 && drop < 1.001, drop);
         if (CHECK_P1DB_VALUE)
             report("p1db_value", p1db > EXPECT_P1DB_DBM - 0.01 && p1db < EXPECT_P1DB_DBM + 0.01, p1db);
 
@@ -283,6 +304,38 @@ module model_tb #(
         at_edge = out_amp;
         set_rails(1.61, 1.07);
         report("rail_margin_runs_low", out_amp > 0.0 && out_amp < at_edge, at_edge - out_amp);
+
+        // reduced range, its own gain, compression and idle current
+        set_rails(1.8, 1.2);
+        src_phase = 0.0;
+        low_gain_param = file_value("gain_db", LOW_PARAM_FILE);
+        src_amp = 0.0;
+        #1;
+        report("idle_current_full", near(idd, idle_idd(PARAM_FILE, 1'b1), 1e-12), idd);
+        low = 1'b1;
+        #1;
+        report("idle_current_low", near(idd, idle_idd(LOW_PARAM_FILE, 1'b0), 1e-12), idd);
+        gain_at(1e-4, gain);
+        report("low_small_signal_gain", gain > low_gain_param - 0.001 && gain < low_gain_param + 0.001, gain);
+        compression(low_gain_param, p1db, drop);
+        report("low_gain_at_p1db", drop > 0.999 && drop < 1.001, drop);
+        if (CHECK_P1DB_VALUE)
+            report("low_p1db_value", p1db > EXPECT_LOW_P1DB_DBM - 0.01 && p1db < EXPECT_LOW_P1DB_DBM + 0.01, p1db);
+
+        enable = 1'b0;
+        all_off = 1'b1;
+        for (int i = 0; i < 7; i++) begin
+            src_amp = 0.01 * 2.0 ** i;
+            #1;
+            if (out_amp != 0.0) all_off = 1'b0;
+        end
+        report("low_disabled_output_zero", all_off, out_amp);
+        enable = 1'b1;
+
+        // and back to the full range's gain
+        low = 1'b0;
+        gain_at(1e-4, gain);
+        report("full_gain_after_low", gain > gain_param - 0.001 && gain < gain_param + 0.001, gain);
 
         $finish;
     end

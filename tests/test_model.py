@@ -1,4 +1,4 @@
-"""The model in Icarus against known answers, and its refusal of a bad parameter file or input."""
+"""The model in Icarus against known answers in both ranges, and its refusal of a bad parameter file or input."""
 
 import math
 import re
@@ -8,22 +8,30 @@ from pathlib import Path
 
 import pytest
 
+import model_bench
+
 ROOT = Path(__file__).resolve().parents[1]
 KNOWN = ROOT / "tests/cases/model_known.params"
+KNOWN_LOW = ROOT / "tests/cases/model_known_low.params"
 MODEL = ROOT / "model/appian_pa.sv"
 TESTBENCH = ROOT / "tests/model_tb.sv"
 
 # one Rapp stage of 1.5 V saturation and smoothness 2: 1.5 (10^0.2 - 1)^(1/4) 10^(-1/20) V into 50 ohm
 KNOWN_P1DB_DBM = 11.357208
+# the reduced range's file saturates at half that amplitude, 0.5 (1.8 - 0.3) V
+KNOWN_LOW_P1DB_DBM = 5.336608
 
 
-def simulate(tmp_path, params, expect_p1db=None, temp=27.0, probe=None, model=MODEL):
+def simulate(tmp_path, params, expect_p1db=None, temp=27.0, probe=None, model=MODEL, low_params=KNOWN_LOW,
+             expect_low_p1db=KNOWN_LOW_P1DB_DBM):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
     binary = tmp_path / "model_tb.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary), f'-Pmodel_tb.PARAM_FILE="{params}"']
+    command = ["iverilog", "-g2012", "-o", str(binary), f'-Pmodel_tb.PARAM_FILE="{params}"',
+               f'-Pmodel_tb.LOW_PARAM_FILE="{low_params}"']
     if expect_p1db is not None:
-        command += [f"-Pmodel_tb.EXPECT_P1DB_DBM={expect_p1db}", "-Pmodel_tb.CHECK_P1DB_VALUE=1"]
+        command += [f"-Pmodel_tb.EXPECT_P1DB_DBM={expect_p1db}", f"-Pmodel_tb.EXPECT_LOW_P1DB_DBM={expect_low_p1db}",
+                    "-Pmodel_tb.CHECK_P1DB_VALUE=1"]
     if probe is not None:
         command += [f'-Pmodel_tb.PROBE_INPUT="{probe[0]}"', f'-Pmodel_tb.PROBE_VALUE="{probe[1]}"']
     command += [f"-Pmodel_tb.TEMP_C={temp}", str(model), str(TESTBENCH)]
@@ -48,6 +56,8 @@ CHECKS = (
     "ramp_finite_non_negative", "ramp_leakage_below_range", "ramp_output_in_range",
     "negative_drive_amplitude", "negative_drive_phase_half_turn", "negative_drive_currents",
     "negative_drive_powerdown", "rail_margin_runs_high", "rail_margin_runs_low",
+    "idle_current_full", "idle_current_low", "low_small_signal_gain", "low_gain_at_p1db",
+    "low_disabled_output_zero", "full_gain_after_low",
 )
 
 
@@ -64,12 +74,19 @@ def edited(tmp_path, **values):
 def test_known_answers(tmp_path):
     result = simulate(tmp_path, KNOWN, expect_p1db=KNOWN_P1DB_DBM)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert checks(result) == dict.fromkeys(CHECKS + ("p1db_value",), "pass")
+    assert checks(result) == dict.fromkeys(CHECKS + ("p1db_value", "low_p1db_value"), "pass")
 
 
 def test_a_p1db_off_by_a_factor_of_two_in_power_is_caught(tmp_path):
     result = simulate(tmp_path, KNOWN, expect_p1db=KNOWN_P1DB_DBM - 3.0103)
     assert checks(result)["p1db_value"] == "fail"
+    assert checks(result)["low_p1db_value"] == "pass"
+
+
+def test_a_reduced_p1db_off_by_a_factor_of_two_in_power_is_caught(tmp_path):
+    result = simulate(tmp_path, KNOWN, expect_p1db=KNOWN_P1DB_DBM, expect_low_p1db=KNOWN_LOW_P1DB_DBM + 3.0103)
+    assert checks(result)["p1db_value"] == "pass"
+    assert checks(result)["low_p1db_value"] == "fail"
 
 
 def test_expanding_stages_still_compress_by_exactly_1_db(tmp_path):
@@ -91,6 +108,12 @@ def test_a_missing_file_stops_the_run(tmp_path):
     assert "cannot open" in result.stdout + result.stderr
 
 
+def test_a_missing_reduced_file_stops_the_run(tmp_path):
+    result = simulate(tmp_path, KNOWN, low_params=tmp_path / "none_low.params")
+    assert failure(result)
+    assert f"cannot open {tmp_path / 'none_low.params'}" in result.stdout + result.stderr
+
+
 @pytest.mark.parametrize("change, says", [
     (lambda text: text.replace("gain_db 20", "gain_db twenty"), "is not 'name value'"),
     (lambda text: text.replace("stk_knee_v 0.3\n", ""), "lacks stk_knee_v"),
@@ -103,6 +126,33 @@ def test_a_garbled_file_stops_the_run(tmp_path, change, says):
     result = simulate(tmp_path, params)
     assert failure(result)
     assert says in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: text.replace("gain_db 14", "gain_db fourteen"), "is not 'name value'"),
+    (lambda text: text.replace("mirror_ratio_a 40\n", ""), "lacks mirror_ratio_a"),
+    (lambda text: text + "gain_db 14\n", "twice"),
+    (lambda text: text.replace("low 1", "low 0"), "was fitted with low = 0 but is given for low = 1"),
+    (lambda text: text.replace("temp_c 27", "temp_c 85"), "garbled_low.params was fitted at 85.0 C"),
+])
+def test_a_garbled_reduced_file_stops_the_run(tmp_path, change, says):
+    params = tmp_path / "garbled_low.params"
+    params.write_text(change(KNOWN_LOW.read_text()))
+    result = simulate(tmp_path, KNOWN, low_params=params)
+    assert failure(result)
+    assert says in result.stdout + result.stderr
+
+
+def test_no_file_at_all_stops_the_run(tmp_path):
+    result = simulate(tmp_path, "none", low_params="none")
+    assert failure(result)
+    assert "both parameter files are none" in result.stdout + result.stderr
+
+
+def test_files_given_for_the_wrong_ranges_stop_the_run(tmp_path):
+    result = simulate(tmp_path, KNOWN_LOW, low_params=KNOWN)
+    assert failure(result)
+    assert "was fitted with low = 1 but is given for low = 0" in result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("temp", [85.0, 28.5, -40.0])
@@ -166,6 +216,39 @@ def test_an_input_at_the_edge_of_its_range_runs(tmp_path, name, value):
     assert all(math.isfinite(float(word)) for word in words[2:])
 
 
+@pytest.mark.parametrize("value", ["x", "z"])
+def test_an_unknown_low_while_enabled_stops_the_run(tmp_path, value):
+    result = simulate(tmp_path, KNOWN, probe=("low", value))
+    text = result.stdout + result.stderr
+    assert failure(result) and probed(result), text
+    assert f"low is {value} while enabled" in text
+
+
+@pytest.mark.parametrize("full, reduced, value, says", [
+    ("none", KNOWN_LOW, "0", "low = 0 selects the full range, whose parameter file is none"),
+    (KNOWN, "none", "1", "low = 1 selects the reduced range, whose parameter file is none"),
+])
+def test_a_range_without_its_file_stops_the_run(tmp_path, full, reduced, value, says):
+    result = simulate(tmp_path, full, low_params=reduced, probe=("low", value))
+    assert failure(result)
+    assert says in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("low, params, gain_db", [(0, KNOWN, 20.0), (1, KNOWN_LOW, 14.0)])
+def test_the_bench_sweep_runs_one_range_on_its_own_file(tmp_path, low, params, gain_db):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    text, returncode = model_bench.simulate_model(tmp_path, params, 27.0, 1.8, 1.2, [-30.0, -24.0], low)
+    steps = model_bench.model_steps(text, returncode, 1.8, 1.2, 2)
+    assert [step.gain_db for step in steps] == pytest.approx([gain_db] * 2, abs=1e-3)
+
+
+def test_the_bench_sweep_refuses_a_file_of_the_other_range(tmp_path):
+    text, returncode = model_bench.simulate_model(tmp_path, KNOWN, 27.0, 1.8, 1.2, [-30.0], 1)
+    assert returncode != 0
+    assert "was fitted with low = 0 but is given for low = 1" in text
+
+
 def test_a_probe_of_no_input_fails(tmp_path):
     result = simulate(tmp_path, KNOWN, probe=("vdd_typo", "1.8"))
     assert result.returncode != 0
@@ -182,6 +265,10 @@ def test_a_probe_of_no_input_fails(tmp_path):
      {"negative_drive_amplitude", "negative_drive_currents"}),
     (" || vdd < VDD_LOW - RAIL_MARGIN", "",
      {"zero_vdd_output_zero", "zero_vdd_idd_zero", "zero_vdd_iddl_leakage", "ramp_leakage_below_range"}),
+    ("reduced = low === 1'b1;", "reduced = 1'b0;", {"idle_current_low", "low_small_signal_gain"}),
+    ("if (!reduced) idle = idle + ", "idle = idle + ", {"idle_current_low"}),
+    ("if (!reduced) idle = idle + ", "if (reduced) idle = idle + ", {"idle_current_full", "idle_current_low"}),
+    ('p("mirror_ratio_b") * p("mirror_copy_b")', 'p("mirror_ratio_b") * p("mirror_copy_a")', {"idle_current_full"}),
 ])
 def test_a_slipped_model_is_caught(tmp_path, old, new, misses):
     text = MODEL.read_text()

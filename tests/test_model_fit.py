@@ -1,3 +1,4 @@
+import cmath
 import math
 
 import numpy as np
@@ -40,6 +41,25 @@ def test_the_knee_and_slope_come_from_two_supplies():
     assert fitted["gain_per_v"] == pytest.approx(2.0, abs=0.05)
     assert fitted["out_per_v"] == pytest.approx(1.1, rel=0.03)
     assert fitted["knee_v"] == pytest.approx(0.4, abs=0.03)
+
+
+def test_a_steeper_slope_at_the_smallest_step_leaves_the_shape():
+    # As with segment A alone: the smallest steps' gain moves 3.3 dB/V more with the rail than the
+    # rest of the curve, which would bend a shape fitted through their slope.
+    runs = []
+    for vdd in (1.8, 1.62, 1.98):
+        g1 = np.geomspace(0.02, 1.5, 9)
+        gain = 2.4 * 10 ** (2.0 * (vdd - 1.8) / 20)
+        out = model_fit.stage(gain * g1, 0.5, 0.8, 1.1 * (vdd - 0.4), 2.0)
+        out[0] *= 10 ** (3.3 * (vdd - 1.8) / 20)
+        runs.append((vdd, g1, out))
+    fitted = model_fit.fit_stack(runs)
+    own_g1, own_out = runs[0][1:]
+    assert fitted["gain"] == pytest.approx(own_out[0] / own_g1[0], rel=1e-12)
+    assert fitted["gain_per_v"] == pytest.approx(2.0, abs=0.6)
+    assert fitted["out_per_v"] == pytest.approx(1.1, rel=0.03)
+    assert fitted["knee_v"] == pytest.approx(0.4, abs=0.03)
+    assert fitted["error_db"] < 0.6
 
 
 def test_one_supply_gives_no_knee():
@@ -122,3 +142,82 @@ def test_held_steps():
     assert stop == pytest.approx(400 * period)
     assert words[2:6] == pytest.approx([2 * period, 1.0, 100 * period, 1.0])
     assert words[6:10] == pytest.approx([102 * period, 2.0, 400 * period, 2.0])
+
+
+@pytest.mark.parametrize("text, low", [("", 0), ("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_the_range_comes_from_lowsel(text, low):
+    assert model_bench.output_range(text) == low
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "-1", "yes", "nan"])
+def test_a_garbled_lowsel_fails(text):
+    with pytest.raises(MeasureError, match="SIGNOFF_LOWSEL"):
+        model_bench.output_range(text)
+
+
+DESIGN = {"mirror_ratio_a": 20.0, "mirror_copy_a": 1.5, "mirror_ratio_b": 52.0, "mirror_copy_b": 1.5,
+          "bench_current": 50e-6}
+
+
+def test_the_design_idle_current_of_each_range():
+    # 20 x 75 uA for segment A, and 52 x 75 uA more for B in the full range
+    assert model_bench.design_idle(DESIGN, 0) == pytest.approx(5.4e-3)
+    assert model_bench.design_idle(DESIGN, 1) == pytest.approx(1.5e-3)
+
+
+def test_a_design_file_without_the_segment_figures_fails(tmp_path):
+    path = tmp_path / "design.params"
+    path.write_text("".join(f"{name} {value}\n" for name, value in DESIGN.items()))
+    assert model_bench.read_design(path) == DESIGN
+    path.write_text("mirror_ratio 36\nmirror_copy 3\nbench_current 50e-6\n")
+    with pytest.raises(MeasureError, match="lacks mirror_ratio_a, mirror_copy_a, mirror_ratio_b, mirror_copy_b"):
+        model_bench.read_design(path)
+
+
+def driver_row(g1, g1b):
+    return {"src": 0.1, "g1": g1, "g1b": g1b, "iddl": 4e-3}
+
+
+def test_the_playback_turns_both_gates_by_g1s_phase():
+    # g1 at 90 degrees with g1b 30 degrees behind it and 2/3 of its swing; second harmonics at 180
+    # and 120 degrees, third at 0
+    g1 = [0.3j, -0.03, 0.01]
+    g1b = [0.2 * cmath.exp(1j * math.radians(60)), 0.02 * cmath.exp(1j * math.radians(120)), 0.005]
+    steps = model_bench.playback([driver_row(g1, g1b)], 0)
+    assert len(steps) == 1 + len(model_bench.STACK_OVERDRIVE)
+    turned_g1, turned_g1b = steps[0]
+    assert turned_g1 == pytest.approx([0.3, 0.03, 0.01j])
+    assert turned_g1b[0] == pytest.approx(0.2 * cmath.exp(-1j * math.radians(30)))
+    assert turned_g1b[1] == pytest.approx(0.02 * cmath.exp(1j * math.radians(-60)))
+    assert turned_g1b[2] == pytest.approx(0.005j)
+    for (scaled_g1, scaled_g1b), scale in zip(steps[1:], model_bench.STACK_OVERDRIVE):
+        assert scaled_g1 == pytest.approx([scale * value for value in turned_g1])
+        assert scaled_g1b == pytest.approx([scale * value for value in turned_g1b])
+
+
+def test_the_playback_leaves_g1b_undriven_in_the_reduced_range():
+    steps = model_bench.playback([driver_row([0.3, 0.0, 0.0], [0.2, 0.01, 0.0])] * 2, 1)
+    assert all(g1b == [0, 0, 0] for _, g1b in steps)
+    assert [g1[0] for g1, _ in steps] == pytest.approx([0.3, 0.3] + [0.3 * scale for scale in model_bench.STACK_OVERDRIVE])
+
+
+@pytest.mark.parametrize("low", [0, 1])
+def test_the_range_parameter_follows_the_fixture(tmp_path, low):
+    # benches/fixture.inc sets lowsel=0 and ngspice takes the last .param, so the bench's must
+    # come after the deck body
+    bench = model_bench.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 1.2, low)
+    lines = bench.deck("ac", "appian_pa S21 at 2.44 GHz", []).read_text().splitlines()
+    body = lines.index(f'.include "{model_bench.ROOT}/benches/model/ac.inc"')
+    settings = [number for number, line in enumerate(lines) if line.startswith(".param lowsel")]
+    assert settings and settings[-1] > body
+    assert lines[settings[-1]] == f".param lowsel={low}"
+
+
+@pytest.mark.parametrize("low, g1b, passes", [(0, 0.24, True), (1, 0.018, True), (1, 0.24, False), (0, 0.018, False)])
+def test_a_driver_run_of_the_other_range_fails(low, g1b, passes):
+    rows = [driver_row([0.3, 0.0, 0.0], [g1b, 0.0, 0.0])]
+    if passes:
+        assert model_bench.check_range(rows, low) == pytest.approx(g1b / 0.3)
+    else:
+        with pytest.raises(MeasureError, match="did not run in the"):
+            model_bench.check_range(rows, low)

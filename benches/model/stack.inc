@@ -1,35 +1,45 @@
-* pa_stack alone behind its choke and output match, g1 driven in steps through Cc
+* pa_stack alone behind its choke and output match, g1 and g1b driven in steps through their Cc
 
-xstack drain g1 g2 g3 ref pdc 0 pa_stack
+xstack drain g1 g1b g2 g3 ref ref_b pdc low_s low_s 0 pa_stack
 xladder vdd g2 g3 0 pa_ladder
 vdd vdd 0 {vdd}
 vchoke vdd vdd_choke 0
 xmout drain vdd_choke out 0 pa_match_out
 rload out 0 50
 
-* g1 bias at the design's mirror ratio
-* The stack's own reference is fed with the design's current, so a slip in the amplifier's
-* mirror does not reach this run.
+* bias at the design's mirror ratios
+* Each reference is fed with its design current, so a slip in the amplifier's mirror does not
+* reach this run. ref_b is fed in the reduced range too, where its current runs into g1b's clamp.
 iref 0 ref {ref_current}
+iref_b 0 ref_b {ref_current_b}
 vpdc pdc 0 0
 
+* range clamps on g1b, both at vddl in the reduced range
+vlow low_s 0 {lowsel*vddl}
+
 * drive
-* The driver run's g1 waveform is played back, three harmonics of it, from a low impedance, because
-* the stack compresses later under the driver's own waveform than under a sine.
-brf src_open 0 V = v(e1re)*cos(2*pi*{f0}*time) + v(e1im)*sin(2*pi*{f0}*time)
-+ + v(e2re)*cos(4*pi*{f0}*time) + v(e2im)*sin(4*pi*{f0}*time)
-+ + v(e3re)*cos(6*pi*{f0}*time) + v(e3im)*sin(6*pi*{f0}*time)
+* The driver run's g1 and g1b waveforms are played back, three harmonics of each, from a low
+* impedance, because the stack compresses later under the driver's own waveform than under a sine.
+* The B envelopes are all zero in the reduced range, where out_b is held at vss.
+brf src_open 0 V = v(a1re)*cos(2*pi*{f0}*time) + v(a1im)*sin(2*pi*{f0}*time)
++ + v(a2re)*cos(4*pi*{f0}*time) + v(a2im)*sin(4*pi*{f0}*time)
++ + v(a3re)*cos(6*pi*{f0}*time) + v(a3im)*sin(6*pi*{f0}*time)
 rsrc src_open src 1
-xcc src g1 cap_cmim w=68u l=68u
+xcc src g1 cap_cmim w=35.8u l=35.8u
+brfb src_open_b 0 V = v(b1re)*cos(2*pi*{f0}*time) + v(b1im)*sin(2*pi*{f0}*time)
++ + v(b2re)*cos(4*pi*{f0}*time) + v(b2im)*sin(4*pi*{f0}*time)
++ + v(b3re)*cos(6*pi*{f0}*time) + v(b3im)*sin(6*pi*{f0}*time)
+rsrcb src_open_b src_b 1
+xccb src_b g1b cap_cmim w=57.8u l=57.8u
 
 .control
 set wr_singlescale
 set wr_vecnames
-save src_open g1 drain out i(vdd) i(vchoke)
+save src_open g1 g1b drain out i(vdd) i(vchoke)
 tran $&tstep $&tstop 0 $&tstep
 let idd = -i(vdd)
 let istack = -i(vchoke)
-linearize g1 drain out idd istack
+linearize g1 g1b drain out idd istack
 set run_plot = $curplot
 
 set appendwrite
@@ -40,12 +50,13 @@ while step < steps
   setplot new
   let time = {$run_plot}.time[{$run_plot}.first, {$run_plot}.last]
   let g1 = {$run_plot}.g1[{$run_plot}.first, {$run_plot}.last]
+  let g1b = {$run_plot}.g1b[{$run_plot}.first, {$run_plot}.last]
   let drain = {$run_plot}.drain[{$run_plot}.first, {$run_plot}.last]
   let out = {$run_plot}.out[{$run_plot}.first, {$run_plot}.last]
   let idd = {$run_plot}.idd[{$run_plot}.first, {$run_plot}.last]
   let istack = {$run_plot}.istack[{$run_plot}.first, {$run_plot}.last]
   setscale time
-  wrdata stack.txt g1 drain out idd istack
+  wrdata stack.txt g1 g1b drain out idd istack
   setplot $run_plot
   let step = step + 1
 end

@@ -8,4 +8,5 @@ vpd pd_drive 0 0
 rload out 0 50
 vshape shape 0 dc 1
 
+.include ../levels.inc
 .include ../sweep.inc

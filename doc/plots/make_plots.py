@@ -23,10 +23,12 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "measure"))
 
 import model_bench
+import range as range_bench
 import sweep
 import waves
 
 LIMITS = ROOT / "signoff/appian.limits.toml"
+CONFIG = ROOT / "signoff/appian.toml"
 STACK_LIMITS = ROOT / "signoff/pa_stack.limits.toml"
 PENDING = ROOT / "signoff/pending"
 STACK_ROW = "swing_ratio"
@@ -38,6 +40,9 @@ COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:red"}
 RAIL_COLOURS = ("tab:blue", "tab:green", "tab:orange")
 RAIL_MARKERS = {"cold": "v", "hot": "^"}
 MODEL_LEVELS = np.arange(-30.0, 2.001, 0.25)
+RAILS = ("vdd", "vddl")
+REDUCED_MODEL_ROW = "model_p1db_low"
+MARKED_DBM = 0.0
 
 TRANSISTORS = "transistors: pa_stack extracted, other blocks schematic"
 LARGEST_PNG = 150_000
@@ -60,6 +65,7 @@ class Curve:
     pout_dbm: np.ndarray
     phase_deg: np.ndarray = None
     eff_pct: np.ndarray = None
+    ptotal_mw: np.ndarray = None
 
     @property
     def gain_db(self):
@@ -80,6 +86,16 @@ def read_limits(path):
     with open(need_file(path), "rb") as stream:
         limits = tomllib.load(stream)
     return {corner["name"]: corner for corner in limits.get("corner", [])}, limits.get("spec", [])
+
+
+def read_project_rows(path, locked):
+    """The [[spec]] rows of the configuration itself, beside the ones of the limits file that it includes."""
+    with open(need_file(path), "rb") as stream:
+        specs = tomllib.load(stream).get("spec", [])
+    names = {spec["name"] for spec in locked}
+    if repeated := [spec["name"] for spec in specs if spec["name"] in names]:
+        raise InputError(f"{path} repeats the locked row {', '.join(repeated)}")
+    return specs
 
 
 def read_values(path):
@@ -154,7 +170,24 @@ def bench_curve(path):
 def power_curve(path):
     steps = sweep.read_sweep(need_file(path))
     return Curve(np.array([step.pin_dbm for step in steps]), np.array([step.pout_dbm for step in steps]),
-                 eff_pct=np.array([step.eff_pct for step in steps]))
+                 eff_pct=np.array([step.eff_pct for step in steps]),
+                 ptotal_mw=np.array([step.vdd_mw + step.vddl_mw for step in steps]))
+
+
+def power_at_mark(folder):
+    """ptotal_0dbm_mw of a range run's post.log, once its own sweep.txt gives the same."""
+    printed = read_post(folder / "post.log").get("ptotal_0dbm_mw")
+    if printed is None:
+        raise InputError(f"{folder}/post.log has no ptotal_0dbm_mw")
+    try:
+        steps = sweep.read_sweep(need_file(folder / "sweep.txt"))
+        found = range_bench.power_at_output(steps, MARKED_DBM)["ptotal_0dbm_mw"]
+    except waves.MeasureError as error:
+        raise InputError(f"{folder}/sweep.txt: {error}") from None
+    if abs(printed - found) > 1e-3 * abs(found) + 1e-3:
+        raise InputError(f"{folder}/post.log gives {printed:.4g} mW at {MARKED_DBM:g} dBm output, "
+                         f"but its sweep.txt gives {found:.4g} mW")
+    return printed
 
 
 # model in Icarus
@@ -184,15 +217,52 @@ def run_model(params_path, params, vdd, vddl, levels=MODEL_LEVELS):
 # characteristics table
 
 def shorten(about, longest=90):
-    """The first clause of an about text, and under longest characters at a comma if it can be."""
+    """The first clause of an about text, and under longest characters at a comma if it can be.
+
+    A comma in the first half of the text only parts a list, so the cut then goes to the first
+    comma past longest instead.
+    """
     text = re.split(r"; |: ", about, maxsplit=1)[0]
-    if len(text) > longest and ", " in text[:longest]:
-        text = text[:text.rindex(", ", 0, longest)]
+    if len(text) > longest:
+        commas = [found.start() for found in re.finditer(", ", text)]
+        if inside := [comma for comma in commas if longest // 2 <= comma <= longest - 2]:
+            text = text[:inside[-1]]
+        elif beyond := [comma for comma in commas if comma > longest - 2]:
+            text = text[:beyond[0]]
     return text
 
 
+def settings(where):
+    """The name=value words of a values.csv place, as numbers where they are numbers."""
+    found = {}
+    for word in where.split()[1:]:
+        name, equals, text = word.partition("=")
+        if equals:
+            try:
+                found[name] = float(text)
+            except ValueError:
+                found[name] = text
+    return found
+
+
+def fixed_levels(spec):
+    """A row's at, where each setting must be one number."""
+    levels = spec.get("at", {})
+    if wrong := [name for name, level in levels.items() if isinstance(level, bool) or not isinstance(level, (int, float))]:
+        raise InputError(f"row {spec['name']} sets {', '.join(wrong)} to no single number")
+    return levels
+
+
+def conditions(spec):
+    """A row's at as the description gives it: the rails in volts, other settings as values.csv writes them."""
+    levels = fixed_levels(spec)
+    rails = " and ".join(f"{name} {level:g} V" for name, level in levels.items() if name in RAILS)
+    others = " and ".join(f"{name}={level:g}" for name, level in levels.items() if name not in RAILS)
+    return f"{rails} with {others}" if rails and others else rails or others
+
+
 def place(where, spec):
-    """A value's corner, without the rails that every value of the row shares."""
+    """A value's corner, without the settings that every value of the row shares."""
     fixed = spec.get("at", {})
     kept = []
     for word in where.split():
@@ -217,6 +287,7 @@ def digits(least, greatest):
 # what each row's figure was simulated on, when it is not the whole amplifier with the extracted core
 SOURCES = {
     "model_p1db": "model against the extracted core",
+    "model_p1db_low": "model against the extracted core",
     "swing_ratio": "extracted core (pa_stack run)",
 }
 
@@ -231,8 +302,7 @@ def characteristic(spec, values, reason=None):
     unit = spec.get("unit", "")
     about = shorten(spec["about"])
     if spec.get("at"):
-        rails = " and ".join(f"{rail} {level:g} V" for rail, level in spec["at"].items())
-        about = f"{about}, at {rails}"
+        about = f"{about}, at {conditions(spec)}"
     cells = {"name": name, "about": about, "limit": f"{bound} {limit:g} {unit}".strip()}
 
     if values:
@@ -257,24 +327,38 @@ def characteristic(spec, values, reason=None):
     return cells
 
 
-def row_values(spec, values, where):
-    """The Values of one [[spec]] row, with their unit checked against the row's."""
+def row_values(spec, values, where, corners=CORNERS):
+    """The Values of one [[spec]] row, checked against the row's unit, its at and the corners that it binds."""
+    name = spec["name"]
     found = []
-    for value, unit in values.get(spec["name"], []):
+    for value, unit in values.get(name, []):
         if unit != spec.get("unit", ""):
-            raise InputError(f"{where}: row {spec['name']} is in '{unit}', not '{spec.get('unit', '')}'")
+            raise InputError(f"{where}: row {name} is in '{unit}', not '{spec.get('unit', '')}'")
+        judged = settings(value.where)
+        for setting, level in fixed_levels(spec).items():
+            if not isinstance(judged.get(setting), float) or abs(judged[setting] - level) > 1e-9:
+                raise InputError(f"{where}: row {name} has a value at '{value.where}', not at {setting}={level:g}")
         found.append(value)
+
+    # a run that wrote some corners and not others would narrow the least and greatest unseen
+    if found:
+        bound = spec.get("corners") or list(corners)
+        seen = {value.where.split()[0] for value in found}
+        if lacking := [corner for corner in bound if corner not in seen]:
+            raise InputError(f"{where}: row {name} has no value at {', '.join(lacking)}")
+        if extra := sorted(seen - set(bound)):
+            raise InputError(f"{where}: row {name} has a value at {', '.join(extra)}, where it does not bind")
     return found
 
 
-def characteristics(specs, values, pending, config="appian", where="values.csv"):
-    return [characteristic(spec, row_values(spec, values, where), pending.get(f"{config}:spec:{spec['name']}"))
+def characteristics(specs, values, pending, config="appian", where="values.csv", corners=CORNERS):
+    return [characteristic(spec, row_values(spec, values, where, corners), pending.get(f"{config}:spec:{spec['name']}"))
             for spec in specs]
 
 
 def stack_row(stack_run, pending):
     """The extracted core's swing_ratio row, or a row that says it was not run."""
-    _, specs = read_limits(STACK_LIMITS)
+    corners, specs = read_limits(STACK_LIMITS)
     spec = next((spec for spec in specs if spec["name"] == STACK_ROW), None)
     if spec is None:
         raise InputError(f"{STACK_LIMITS} has no row {STACK_ROW}")
@@ -283,7 +367,7 @@ def stack_row(stack_run, pending):
         cells.update(least="not run", greatest="not run", typical="not run", status="not run")
         return cells
     path = Path(stack_run) / "spec/values.csv"
-    return characteristics([spec], read_values(path), pending, "pa_stack", path)[0]
+    return characteristics([spec], read_values(path), pending, "pa_stack", path, corners)[0]
 
 
 def escape(text):
@@ -306,7 +390,11 @@ def table_rst(rows, source):
             "the typical value is the one at tt. The stacked core is the extracted layout and the other",
             "blocks are schematics (source: extracted core). The limits are those of",
             "signoff/appian.limits.toml, model_p1db compares the real-number model with those transistors,",
-            "and swing_ratio comes from the drawn core's own run against signoff/pa_stack.limits.toml."]
+            "and swing_ratio comes from the drawn core's own run against signoff/pa_stack.limits.toml.",
+            "The rows after swing_ratio are the project's own rows in signoff/appian.toml. They cover the",
+            "reduced output-power range, which is selected by driving the pin low high. A row judged away",
+            "from its corner's own settings names them in its description, such as lowsel=1 for the reduced",
+            "range and flip=1 for the run that changes range under drive."]
     lines = table_head(source, text, "13 30 9 11 11 8 10 16",
                        ["Row", "What it is", "Limit", "Least", "Greatest", "Typical (tt)", "Source", "Status"])
     for row in rows:
@@ -321,7 +409,9 @@ AGREEMENT_FIGURES = ("model_p1db_dbm", "transistor_p1db_dbm", "p1db_error_db", "
 
 def agreement_rst(figures, source):
     """The model bench's own figures at every corner, from each run's command.log."""
-    lines = table_head(source, [], "16 16 16 16 16",
+    text = ["Each model bench run is named as in values.csv. The runs marked lowsel=1 fit and compare the",
+            "reduced output-power range, which has its own parameter set."]
+    lines = table_head(source, text, "16 16 16 16 16",
                        ["Corner", "Model P1dB (dBm)", "Transistor P1dB (dBm)", "Difference (dB)",
                         "Worst stack fit error (dB)"])
     for corner, values in figures.items():
@@ -335,6 +425,17 @@ def model_figures(run, corner):
     if missing := [name for name in AGREEMENT_FIGURES if name not in figures]:
         raise InputError(f"{run}/spec/model/{corner}/command.log has no {', '.join(missing)}")
     return figures
+
+
+def run_folder(where):
+    """The run folder that signoff names after a values.csv place."""
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+def reduced_model_figures(run, values):
+    """The model runs of the reduced range, found through the places of their row in values.csv."""
+    return {value.where: model_figures(run, run_folder(value.where))
+            for value, _ in values.get(REDUCED_MODEL_ROW, [])}
 
 
 def run_commit(run):
@@ -377,30 +478,64 @@ def save(figure, path):
         raise InputError(f"{path} came out at {size} bytes, over {LARGEST_PNG}")
 
 
-def corner_legend(axes, corners, location):
+def corner_legend(axes, corners, location, reduced=False):
     handles = [Line2D([], [], color=COLOURS[corner], marker="o", label=corner) for corner in corners]
     handles += [Line2D([], [], color="0.3", label="model"),
                 Line2D([], [], color="0.3", marker="o", linestyle="none", label="transistors")]
-    axes.legend(handles=handles, fontsize=7, loc=location)
+    if reduced:
+        handles.append(Line2D([], [], color="0.3", marker="o", markerfacecolor="white", linestyle="--",
+                              label="reduced range, transistors"))
+    axes.legend(handles=handles, fontsize=7, loc=location, ncol=2 if reduced else 1)
 
 
-def plot_pout_gain(path, bench, model):
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.4))
+def plot_reduced(axes, curve, values, colour):
+    axes.plot(curve.pin_dbm, values, "--o", color=colour, markerfacecolor="white", markersize=4, linewidth=0.9)
+
+
+def plot_pout_gain(path, bench, model, reduced):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
     for corner in CURVE_CORNERS:
         colour = COLOURS[corner]
         top.plot(model[corner].pin_dbm, model[corner].pout_dbm, color=colour, linewidth=1.2)
         top.plot(bench[corner].pin_dbm, bench[corner].pout_dbm, "o", color=colour, markersize=4)
+        plot_reduced(top, reduced[corner], reduced[corner].pout_dbm, colour)
         bottom.plot(model[corner].pin_dbm, model[corner].gain_db, color=colour, linewidth=1.2)
         bottom.plot(bench[corner].pin_dbm, bench[corner].gain_db, "o", color=colour, markersize=4)
-    top.set_title("Output power and transducer gain", fontsize=10)
+        plot_reduced(bottom, reduced[corner], reduced[corner].gain_db, colour)
+    top.set_title("Output power and transducer gain, full and reduced range", fontsize=10)
     top.set_ylabel("output power (dBm)")
     bottom.set_ylabel("gain (dB)")
     bottom.set_xlabel("available input power (dBm)")
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
-    corner_legend(top, CURVE_CORNERS, "lower right")
+    corner_legend(top, CURVE_CORNERS, "lower right", reduced=True)
     footnote(figure, ", ".join(CURVE_CORNERS) + " (each line at its own corner)")
     figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, path)
+
+
+def plot_range_power(path, power, reduced, marked_mw):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in CURVE_CORNERS:
+        colour = COLOURS[corner]
+        axes.plot(power[corner].pout_dbm, power[corner].ptotal_mw, "-o", color=colour, markersize=4, linewidth=1.2)
+        axes.plot(reduced[corner].pout_dbm, reduced[corner].ptotal_mw, "--o", color=colour, markerfacecolor="white",
+                  markersize=4, linewidth=0.9)
+    axes.axvline(MARKED_DBM, color="0.5", linewidth=0.8, linestyle=":")
+    axes.plot([MARKED_DBM], [marked_mw], "D", color="black", markersize=5)
+    axes.annotate(f"{marked_mw:.2f} mW at {MARKED_DBM:g} dBm\n(reduced range, tt)", (MARKED_DBM, marked_mw),
+                  xytext=(8, -4), textcoords="offset points", fontsize=8, va="top")
+    axes.set_title("Power from both rails (vdd and vddl) against output power", fontsize=10)
+    axes.set_xlabel("output power (dBm)")
+    axes.set_ylabel("total power (mW)")
+    axes.set_ylim(bottom=0)
+    axes.grid(alpha=0.3)
+    handles = [Line2D([], [], color=COLOURS[corner], marker="o", label=corner) for corner in CURVE_CORNERS]
+    handles += [Line2D([], [], color="0.3", marker="o", label="full range"),
+                Line2D([], [], color="0.3", marker="o", markerfacecolor="white", linestyle="--", label="reduced range")]
+    axes.legend(handles=handles, fontsize=7, loc="upper left")
+    footnote(figure)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, path)
 
 
@@ -500,13 +635,15 @@ def main(argv=None):
         source = run_source(run)
         table_source = run_source(run, stack_run)
         corners, specs = read_limits(LIMITS)
+        project = read_project_rows(CONFIG, specs)
         rails = rail_groups(corners)
 
         # table
         pending = read_pending(PENDING)
-        rows = characteristics(specs, read_values(run / "spec/values.csv"), pending, "appian",
-                               run / "spec/values.csv")
+        values = read_values(run / "spec/values.csv")
+        rows = characteristics(specs, values, pending, "appian", run / "spec/values.csv")
         rows.append(stack_row(stack_run, pending))
+        rows += characteristics(project, values, pending, "appian", run / "spec/values.csv")
 
         # transistor runs
         power = {corner: power_curve(run / f"spec/power/{corner}/sweep.txt") for corner in CORNERS}
@@ -517,6 +654,10 @@ def main(argv=None):
                 raise InputError(f"{run}/spec/power/{corner}/post.log has no {', '.join(missing)}")
             swings[corner] = [post[f"vds{device}_amp"] for device in (1, 2, 3)]
 
+        # reduced range, own rails
+        reduced = {corner: power_curve(run / f"spec/range/{corner}/sweep.txt") for corner in CURVE_CORNERS}
+        marked_mw = power_at_mark(run / "spec/range/tt")
+
         # model runs
         bench, model, fits = {}, {}, {}
         for corner in CURVE_CORNERS:
@@ -526,17 +667,19 @@ def main(argv=None):
         by_rail = {vdd: run_model(*fits[EFFICIENCY_FIT], vdd, vddl) for vdd, vddl, _ in rails}
 
         figures.mkdir(parents=True, exist_ok=True)
-        plot_pout_gain(figures / "pout_gain.png", bench, model)
+        plot_pout_gain(figures / "pout_gain.png", bench, model, reduced)
+        plot_range_power(figures / "range_power.png", power, reduced, marked_mw)
         plot_am_pm(figures / "am_pm.png", bench, model)
         plot_efficiency(figures / "efficiency.png", [(vdd, names) for vdd, _, names in rails], by_rail, power)
         plot_vds_swing(figures / "vds_swing.png", swings)
         agreement = {corner: model_figures(run, corner) for corner in CORNERS}
+        agreement |= reduced_model_figures(run, values)
         table.write_text(table_rst(rows, table_source))
         table.with_name("model_agreement.rst").write_text(agreement_rst(agreement, source))
     except (InputError, waves.MeasureError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"make_plots: {error}", file=sys.stderr)
         return 1
-    print(f"make_plots: four figures in {figures}, table in {table}")
+    print(f"make_plots: five figures in {figures}, tables in {table.parent}")
     return 0
 
 

@@ -106,6 +106,7 @@ harmonic).
 | vddl | supply | driver and bias rail, 1.08 to 1.32 V; the driver's own rail vdrv is regulated from it inside the amplifier |
 | iref | input | bench current, 50 uA drawn out of the pin |
 | pd | input | power-down at vddl logic levels, high is off |
+| low | input | output range at vddl logic levels, high selects the reduced range |
 | vss | ground | ground and substrate |
 
 The choke (3.4 nH), the output match and the input match are lumped models with Q = 10, in
@@ -196,9 +197,9 @@ simulations at once, and as the only sign-off run at tt it used 231 s of CPU in 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: pa_stack, pa_ladder, pa_bias, pa_driver, the top level appian_pa, and the two match fixtures |
-| benches/ | the ngspice testbenches sparam, power, powerdown, function, loop and startup, with their shared includes, and in benches/model/ the block decks of the model bench |
+| benches/ | the ngspice testbenches sparam, power, powerdown, function, loop, startup and range, with their shared includes (the drive levels of the power and range sweeps in levels.inc and range_levels.inc), and in benches/model/ the block decks of the model bench |
 | measure/ | the Python post scripts that compute the figures from the testbenches' output, and the model bench with its fits |
-| model/ | the real-number SystemVerilog model appian_pa.sv, its sweep testbench and the design values that it holds |
+| model/ | the real-number SystemVerilog model appian_pa.sv with its low input, its sweep testbench and the design values that it holds |
 | layout/ | the Magic script that draws pa_stack from the kit's generators, and the script behind doc/pa_stack_layout.png |
 | tests/ | pytest tests of the post scripts, the fits and the datasheet generator, the model's Icarus testbench, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the whole amplifier and of the drawn core, the locked limits and the pending list |
