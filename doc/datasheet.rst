@@ -27,7 +27,7 @@ which the 104-finger segment and 5/8 of the inverter are off.
         |pd |vbp |vdrv|hg   |      +--------------------------------------+
       +-+---+----+----+-+   |                   vss (substrate)
    iref-|  pa_bias      |--Rb--+
-      | mirror, hv      |  g1
+    low-| mirror, hv    |  g1
       | switch, clamp,  |
       | PTAT, rail      |
       | regulator       |
@@ -161,9 +161,10 @@ The corners are tt (1.8 V, 1.2 V, 27 C), ss_cold and ss_hot (ss devices, wcs pas
 Electrical characteristics
 --------------------------
 
-The table below comes from the sign-off run inside .ci/run on a clean clone of commit 29ee43f
-(``signoff run`` on signoff/appian.toml and, for swing_ratio, on signoff/pa_stack.toml). Both ended
-SIGNOFF PASS with signoff/pending empty, and ``make plots`` wrote the table from that run. Every figure was simulated with pa_stack from its drawn layout (Magic's
+The table below comes from the sign-off run inside .ci/run on a clean clone of commit 53e560d
+(``signoff run`` on signoff/appian.toml and, for swing_ratio, on signoff/pa_stack.toml).
+signoff/pa_stack.toml ended SIGNOFF PASS and signoff/appian.toml SIGNOFF OPEN, with the one row
+stress_range in signoff/pending, and ``make plots`` wrote the table from that run. Every figure was simulated with pa_stack from its drawn layout (Magic's
 capacitance extraction) and the other blocks from their schematics, except model_p1db, which
 compares the real-number model with those transistors. signoff labels the rows of
 signoff/appian.toml "schematic" because not every block there is extracted. Stretch rows gate
@@ -171,12 +172,37 @@ nothing and are shown as such. A pending row is listed in signoff/pending with i
 
 .. include:: characteristics.rst
 
+Reduced output-power range
+--------------------------
+
+With low high the amplifier runs in a reduced range for the radio's usual 0 dBm, and draws
+13.98 mW there at tt, where the full range draws about 20.7 mW (read between the full sweep's
+steps at -24 and -13 dBm). The 104-finger segment of M1 has its
+gate clamped to vss and the part of the inverter that drives it loses its supply and has its
+output held at vss, so only the 40-finger segment, driven by 3/8 of the inverter, carries the
+signal. The reduced range's output P1dB is set where that part of the inverter clips, 3.94 to
+5.92 dBm over the corners, and its gain rises about 2 dB with the drive before it compresses.
+
+low is filtered on chip in two stages. The first (about 130 ns) switches the inverter part and
+clamps the segment's gate, the second, a few hundred ns later, releases the clamp when the full
+range returns, so the segment is let go only once its drive is back. A change of range therefore
+takes effect within about 0.5 us. Power-down works from either range, and start-up with low high.
+
+The range's rows are the project's own, in signoff/appian.toml, and appear in the table above
+after swing_ratio. The stress through a change of range (stress_range) is open: at the reduced
+range's stress drive, 1.0 to 2.5 dB above the full range's, the inverter's PMOS reads 1.443 V at
+ss_cold and 1.422 V at ss_hot with both rails at their maximum, over the 1.32 V rating. Until it is
+answered, the drive in the reduced range must stay under the full range's own absolute maximum
+drive (its input P1dB + 3 dB).
+
 Real-number model
 -----------------
 
 model/appian_pa.sv is a complex-envelope model in real-number SystemVerilog. Each evaluation takes
-the source's open-circuit peak amplitude and phase, the two rails and the enable pin, and gives the
-peak amplitude and phase at the 50 ohm load with the current from each rail. It is combinational,
+the source's open-circuit peak amplitude and phase, the two rails and the enable and low pins, and
+gives the peak amplitude and phase at the 50 ohm load with the current from each rail. Each range
+has its own parameter file, fitted at the same corner, and low chooses between them at once,
+where the circuit takes a few hundred ns to change range. It is combinational,
 so the chip's simulation samples it at its own envelope rate. The temperature is a parameter and
 must match the parameter file's, because each file holds one corner's fit.
 
@@ -217,6 +243,11 @@ must match the parameter file's, because each file holds one corner's fit.
      - logic
      - 1 runs
      - 0, x or z powers the amplifier down, with leakage only.
+   * - low
+     - input
+     - logic
+     - 0 full range, 1 reduced range
+     - x or z while enabled stops the run.
    * - out_amp
      - output
      - V peak at the load
@@ -242,11 +273,13 @@ must match the parameter file's, because each file holds one corner's fit.
      - C
      - the file's temp_c within 1 C
      - The run stops at time 0.
-   * - PARAM_FILE
+   * - PARAM_FILE, LOW_PARAM_FILE
      - parameter
      - path
-     - a file of the model bench
-     - A missing, garbled or incomplete file stops the run at time 0.
+     - files of the model bench, fitted with low at 0 and at 1
+     - A missing, garbled or incomplete file, or one fitted in the other range, stops the run at
+       time 0. A testbench of one range may name the other file none; choosing that range then
+       stops the run.
 
 Every stop is a $fatal that names the input, its value and its range. While the amplifier is off,
 with enable low or either rail below its run range, out_amp is exactly 0 and each rail draws the
@@ -281,8 +314,9 @@ u is g1 times its gain and y is the load amplitude, and its saturation follows t
 through the knee, V_sat = k (vdd - V_knee), so output power and efficiency against supply need no
 table. The two gains multiply to sqrt(G)/2, where G is the small-signal transducer gain. The
 output phase adds the small-signal phase of S21 and, for each stage, a shift that rises as
-(u/u_p)^2 / (1 + (u/u_p)^2). The stack current is the idle current at the design's mirror ratio
-(K = 36, three times the 50 uA bench current, times the fitted DIBL factor), the ladder's current in
+(u/u_p)^2 / (1 + (u/u_p)^2). The stack current is the idle current at the design's mirror ratios
+(1:20 for segment A and 1:52 for segment B, each reference fed 1.5 times the 50 uA bench current,
+B only in the full range, times the fitted DIBL factor), the ladder's current in
 proportion to vdd, and terms in the load amplitude, its square and the clipped part of the
 stack's drive. The driver and bias current is quadratic in g1. With enable low the output is
 exactly zero and the rails draw the power-down currents above, the vddl one rising with the square
@@ -302,32 +336,34 @@ at each corner from block runs of the same netlists, never from the power bench:
    * - driver expansion, saturation, AM-PM, driver current
      - the whole amplifier with its drain held at AC ground, eight drive steps from -30 to
        +2.5 dBm, so g1 carries the real gate load but the stack cannot compress
-   * - stack gain and its slope with vdd, expansion, saturation, knee, AM-PM, stack current
+   * - stack gain, expansion, saturation, knee, AM-PM, stack current
      - pa_stack alone behind its choke and output match, at 1.62 and 1.98 V and the corner's own
-       rail. g1 is biased by a copy of the design's reference at the design's ratio and driven
-       with the driver run's own g1 waveforms (three harmonics), then with the largest one scaled
-       up 1.4, 2 and 2.8 times so the stack saturates
+       rail. Each reference is fed its design current, and g1 and g1b are driven through their own
+       Cc with the driver run's own waveforms (three harmonics; g1 alone, with g1b clamped, in the
+       reduced range), then with the largest scaled up 1.4, 2 and 2.8 times so the stack
+       saturates
    * - power-down currents
      - the whole amplifier held in power-down, first undriven, then driven at -2 dBm
 
 The bench then runs the model in Icarus and the transistors in ngspice through the power bench's
 drive steps (-30, -24, -13 and -10 dBm, then 1.5 dB steps from -8.5 to -1 dBm, and 2 dBm) and
 finds both P1dB by the same interpolation. The transistor sweep stops at the step where it has
-compressed, as the power bench's does. The design values (mirror ratio, copy ratio, bench
-current and stack width) are held in model/design.params.
+compressed, as the power bench's does. The design values (each segment's mirror and copy ratio,
+and the bench current) are held in model/design.params. A run of the bench with lowsel = 1 fits
+and compares the reduced range's file, at tt, ss_hot and ff_hot (row model_p1db_low).
 
 The agreement at each corner, from the model bench of the same sign-off run:
 
 .. include:: model_agreement.rst
 
 Because the stack run is biased at the design's mirror ratio, a slipped mirror in the amplifier
-moves the transistors but not the model. The planted fault mirror_ratio_slip (the mirror output
-into M1's reference drawn with 6 fingers instead of 12, so M1 idles at about half its current) is
-caught by this row at ss_cold and ss_hot. In the sign-off run of e4bcbb9 the transistors' P1dB
-rose to 10.97 dBm at ss_cold while the model stayed at 10.16 dBm, 0.81 dB apart, and 0.51 dB apart
-at ss_hot. At the other corners the two stayed 0.14 to 0.19 dB apart, because the stack saturates
-against the rail there whatever its bias. The sign-off run of 29ee43f caught it at two corners
-again, 0.81 dB apart at ss_cold.
+moves the transistors but not the model. The planted fault mirror_ratio_slip (the mirror outputs
+into M1's references drawn with 3 fingers instead of 6, so M1 idles at about half its current) is
+caught by this row. In the sign-off run of 53e560d the model and the transistors moved 1.07 dB
+apart at ss_cold, and one more corner was outside the row. Before the range was built, in the
+sign-off run of e4bcbb9, they were 0.81 dB apart at ss_cold and 0.51 dB at ss_hot, and 0.14 to
+0.19 dB at the other corners, because the stack saturates against the rail there whatever its
+bias.
 
 The model has known limits. The driver's saturation does not depend on vddl in the model,
 because the regulator holds vdrv, so a file fitted at 1.2 V does not follow the rail where the
@@ -352,7 +388,13 @@ Transistor points have pa_stack extracted and the other blocks on their schemati
 .. figure:: plots/pout_gain.png
 
    Output power and transducer gain against available input power at tt, ss_cold and ss_hot,
-   transistors (markers) and each corner's fitted model (lines).
+   transistors (markers) and each corner's fitted model (lines), with the reduced range's
+   transistor sweeps (dashed, open markers).
+
+.. figure:: plots/range_power.png
+
+   Power from both rails against output power in both ranges at tt, ss_cold and ss_hot, from the
+   sweeps' steps, with 0 dBm output marked.
 
 .. figure:: plots/am_pm.png
 

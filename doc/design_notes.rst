@@ -1009,7 +1009,7 @@ there (schematic), so every figure above it is the change of range itself.
      - 1.514 (M3)
      - the slow clamp had not yet clamped when low fell again; g1b, still at its bias but undriven,
        overshot by 0.15 V as out_b came back from vss
-   * - XLB 60 um on low_s with XLB2 20 um on low_f, low_s 1 pF
+   * - XLB 60 um on low_s with XLB2 20 um on low_f, low_f 1.1 pF, low_s 1 pF
      - 1.448 (M3)
      - the same overshoot with the release delayed further
    * - XLB 60 um on low_s with XLB2 20 um on low_f, low_f 1.1 pF, low_s 0.5 pF (built)
@@ -1020,16 +1020,17 @@ The overshoot came from out_b's return from vss, which kicked g1b's mean up thro
 slow clamp was half released. The built order clamps g1b as soon as B stops (XLB2 on low_f) and
 lets it go only once out_b has settled (XLB on low_s). The runs are in scratch folders of the range
 testbench with every node written out; the figures of the built design at every corner are those
-of the sign-off run below.
+of the CI run of 53e560d (README).
 
 **The inverter's input swing at the reduced range's drive.** With the drawn split core at ss_cold
 and 1.98 V, 1.32 V the first build's flip run read 1.452 V on the inverter PMOS (XMP) against
-1.283 V on M3. The reduced range compresses where segment A's inverter clips, 2.5 to 3 dB of drive
-later than the full range compresses (range_drive_order reads the full range's compression there),
-and 3 dB past that the input swing at XMP's gate reaches -0.40 to +0.94 V with vdrv at 1.015 V. At
-the same drive the full range reads 1.347 V and at 3 dB less 1.155 V. The reduced range's input
-P1dB falls only with a higher voltage gain of A's inverter, so two attempts cut Cc_A, which loads A's
-output (extracted core, scratch runs):
+1.283 V on M3. The reduced range compresses where segment A's inverter clips, which at 1.98 V and
+1.32 V comes 1.0 to 2.5 dB of drive later than the full range's compression (in the CI run of
+53e560d), and 3 dB past that the input swing at XMP's gate reaches -0.40 to +0.94 V with vdrv at
+1.015 V. At the same drive the full range reads 1.347 V and at 3 dB less 1.155 V. The reduced
+range's input P1dB falls only with a higher voltage gain of A's inverter, so two attempts cut
+Cc_A, which loads A's output (extracted core, scratch runs, except the built design's tt figures,
+which are those of the CI run of 53e560d):
 
 .. list-table::
    :header-rows: 1
@@ -1039,11 +1040,11 @@ output (extracted core, scratch runs):
      - Reduced input P1dB there (dBm)
      - Reduced P1dB, tt (dBm)
      - Power at 0 dBm, tt (mW)
-   * - 1.94 pF (built)
+   * - 1.94 pF (first build; the built design reads 1.443 V)
      - 1.452
      - -2.30
-     - see the sign-off run
-     - see the sign-off run
+     - 5.83
+     - 13.98
    * - 1.3 pF
      - 1.391
      - -3.23
@@ -1082,7 +1083,7 @@ rails' currents of a class-AB stage rise with it. With flip = 1 the same run goe
 changes of range at the sweep's own stress drive. A first window 20 dB under that drive and a
 second 3 dB under it read the full range's compression there (range_drive_order): 1 dB or more
 means that the full range compresses first, so the reduced range's stress drive is the larger of
-the two. It read 1.79 to 3.06 dB. In ``make signoff`` of the working tree on the circuits that
-built the range, the three sweeps at the slow corners and tt took 189 to 255 s each and the five
-runs with the changes of range 650 to 753 s each, 4163 s in all (69 core-minutes against the 40
-budgeted). signoff started them after every other row, so they set the end of the spec check.
+the two. It read 1.79 to 3.06 dB. In the CI run of 53e560d the three sweeps at the slow corners
+and tt took 185 to 237 s each and the five runs with the changes of range 647 to 729 s each,
+4092 s in all (68 core-minutes against the 40 budgeted). signoff started them after every other
+row, so they set the end of the spec check.

@@ -307,7 +307,11 @@ characteristics.
        converge with the new bias and the drawn reference, and the schematic core converges by
        gmin stepping. In the CI run of 29ee43f, whose extraction writes its capacitors in a fixed
        order, the same runs converged by source stepping and no note came back. Which of the
-       two layout changes of 41a474c did it was not measured.
+       two layout changes of 41a474c did it was not measured. With the split M1 of 53e560d the
+       note is back for sparam at ss_cold in both ranges (gmin and source stepping failed, the
+       transient fallback finished); loop at ss_cold converged without it. Its figures there
+       equal those of make signoff in the working tree on the same circuits, and the cause was
+       not looked for.
    * - L1
      - major
      - ss_hot: M1 carries about 22 mA of fundamental, so each ohm of vss shared between M1's
@@ -368,8 +372,8 @@ built, partly by hand and partly in scratch runs of the schematic core with low 
 drive. The findings of the range's first plan hold for it as well: no switch whose gate drive at
 1.08 V and -40 C falls under threshold, compression read from a sweep carried past the first clip,
 stress of either range at the larger of the two stress drives, and the range's CPU within its
-budget. The figures in the last column are from ``make signoff`` in the working tree on the
-circuits of the commit that built the range, pa_stack extracted, unless a scratch run is named.
+budget. The figures in the last column are from the CI run of 53e560d, pa_stack extracted,
+unless a scratch run is named.
 
 .. list-table::
    :header-rows: 1
@@ -434,7 +438,7 @@ circuits of the commit that built the range, pa_stack extracted, unless a scratc
        its sweep alone at the slow corners' and tt's own rails, and the sweep with the changes of
        range at 1.98 V and 1.32 V only, where p1db_low_fast also reads the fast corners. The power
        testbench is not run with low high, and the reduced range's model is fitted at three
-       corners. The range testbench still took 4163 s (69 core-minutes) in the sign-off run.
+       corners. The range testbench still took 4092 s (68 core-minutes) in the CI run.
      - The README's CPU table.
    * - N7
      - minor

@@ -221,3 +221,23 @@ def test_a_driver_run_of_the_other_range_fails(low, g1b, passes):
     else:
         with pytest.raises(MeasureError, match="did not run in the"):
             model_bench.check_range(rows, low)
+
+
+def cmim_sides(path, names):
+    """{instance: side in um} of the square cap_cmim instances named, as the netlist gives them."""
+    sides = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in names and "cap_cmim" in words:
+            size = dict(word.split("=") for word in words if "=" in word)
+            assert size["w"] == size["l"], line
+            sides[words[0]] = float(size["w"].rstrip("u"))
+    return sides
+
+
+def test_the_stack_run_plays_back_through_the_drivers_own_cc():
+    driver = cmim_sides(model_bench.ROOT / "spice/pa_driver.spice", {"XCC", "XCCB"})
+    stack = cmim_sides(model_bench.ROOT / "benches/model/stack.inc", {"xcc", "xccb"})
+    assert len(driver) == 2 and len(stack) == 2
+    assert stack["xcc"] == driver["XCC"]
+    assert stack["xccb"] == driver["XCCB"]

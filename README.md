@@ -3,13 +3,16 @@
 Appian-Stack is a 2.44 GHz class-AB power amplifier for the radio of a wearable health monitor, in
 IHP SG13G2. It runs from the chip's 1.8 V rail (1.62 to 1.98 V), although every transistor that
 carries RF is a 1.2 V sg13_lv device. Its output at 1 dB compression into 50 ohm is at least 9 dBm
-down to 1.62 V, and at tt (1.8 V) it read 12.04 dBm in the release run of ea81a36 with the
+down to 1.62 V, and at tt (1.8 V) it read 11.94 dBm in the CI run of 53e560d with the
 extracted core. Three identical 720 um NMOS are stacked in DC and RF series, so each holds roughly
 a third of the drain swing. A resistive-feedback inverter drives the bottom gate and a current
 mirror sets its class-AB bias from a 50 uA bench current. The inverter runs from its own rail vdrv,
 which a regulator in pa_bias holds at a diode's Vgs plus a PTAT drop, so the drive into the stack
 stops growing with vddl and the stack keeps its stress margin at 1.98 V. One pin powers the
-amplifier down while the gate ladder keeps the off stack's voltage divided.
+amplifier down while the gate ladder keeps the off stack's voltage divided. A second pin, low,
+selects a reduced output range for the radio's usual 0 dBm, in which 104 of M1's 144 fingers and
+5/8 of the inverter are off, and the amplifier draws 13.98 mW at 0 dBm output at tt instead of
+about 20.7 mW.
 
 ```
         vddl                                                  vdd (1.62 to 1.98 V)
@@ -24,7 +27,7 @@ rfin-|C|-inverter-|Cc|---+                                 |    |          |
      |pd |vbp |vdrv|hg   |      +--------------------------------------+
    +-+---+----+----+-+   |                   vss (substrate)
 iref-|  pa_bias      |--Rb--+
-   | mirror, hv      |  g1
+ low-| mirror, hv    |  g1
    | switch, clamp,  |
    | PTAT, rail      |
    | regulator       |
@@ -35,7 +38,7 @@ iref-|  pa_bias      |--Rb--+
 
 The datasheet holds every row with its least, greatest and typical value,
 the real-number model and the typical curves. The figures below come from the same run, the
-sign-off inside .ci/run on a clean clone of commit 29ee43f, on 8 cores, with an empty HOME.
+sign-off inside .ci/run on a clean clone of commit 53e560d, on 8 cores, with an empty HOME.
 The source column says what was simulated. "Extracted" means pa_stack from its drawn
 layout (Magic's capacitance extraction, merged fingers) with the other blocks from their
 schematics; signoff's own table calls these rows "schematic" because not every block is
@@ -45,36 +48,64 @@ with both rails at their maximum (vdd 1.98 V, vddl 1.32 V).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output P1dB (dBm) | >= 9 | 12.04 | 9.98 | 9.48 | 13.00 | 12.80 | extracted | met |
-| Drain efficiency at P1dB (%) | >= 25 | 35.2 | 30.6 | 28.8 | 35.6 | 35.2 | extracted | met |
-| Drain efficiency at P1dB, typical, stretch (%) | >= 35 | 35.2 |  |  |  |  | extracted | met, stretch |
-| Second harmonic at P1dB, stretch (dBc) | <= -30 | -32.4 | -31.8 | -31.4 | -33.2 | -32.1 | extracted | met, stretch |
-| Total power at P1dB (mW) | <= 72 | 50.5 |  |  |  |  | extracted | met |
-| Peak device voltage, 3 dB past input P1dB, 1.98/1.32 V (V) | <= 1.32 | 1.230 | 1.266 | 1.192 | 1.250 | 1.251 | extracted | met |
-| The same in power-down, drive on (V) | <= 1.32 | 1.230 | 1.266 | 1.192 | 1.250 | 1.251 | extracted | met |
-| The same over 20 mismatch samples at each fast corner (V) | <= 1.32 | | | | 1.223 to 1.260 (all 40) | | extracted | met |
-| Transducer gain at 2.44 GHz (dB) | >= 12 | 18.8 | 18.0 | 17.0 | 19.9 | 19.8 | extracted | met |
-| Least Rollett K, 0.1 to 10 GHz | > 1 | 22.2 | 24.3 | 26.6 | 19.8 | 19.9 | extracted | met |
+| Output P1dB (dBm) | >= 9 | 11.94 | 9.34 | 9.18 | 12.85 | 12.74 | extracted | met |
+| Drain efficiency at P1dB (%) | >= 25 | 34.8 | 28.6 | 27.8 | 35.1 | 35.0 | extracted | met |
+| Drain efficiency at P1dB, typical, stretch (%) | >= 35 | 34.8 |  |  |  |  | extracted | missed, stretch |
+| Second harmonic at P1dB, stretch (dBc) | <= -30 | -32.2 | -31.2 | -31.0 | -32.8 | -31.9 | extracted | met, stretch |
+| Total power at P1dB (mW) | <= 72 | 50.0 |  |  |  |  | extracted | met |
+| Peak device voltage, 3 dB past input P1dB, 1.98/1.32 V (V) | <= 1.32 | 1.223 | 1.265 | 1.201 | 1.242 | 1.246 | extracted | met |
+| The same in power-down, drive on (V) | <= 1.32 | 1.223 | 1.265 | 1.201 | 1.242 | 1.246 | extracted | met |
+| The same over 20 mismatch samples at each fast corner (V) | <= 1.32 | | | | 1.221 to 1.260 (all 40) | | extracted | met |
+| Transducer gain at 2.44 GHz (dB) | >= 12 | 18.1 | 17.3 | 16.2 | 19.2 | 19.0 | extracted | met |
+| Least Rollett K, 0.1 to 10 GHz | > 1 | 25.9 | 28.2 | 31.1 | 23.0 | 23.2 | extracted | met |
 | Largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.751 | 0.751 | 0.751 | 0.751 | 0.751 | extracted | met |
-| Loop modulus margin, least of driver and rail loops | >= 0.5 | 0.868 | 0.882 | 0.917 | 0.846 | 0.863 | extracted | met |
-| Idle output after enable, no input (dBm) | <= -50 | -129.0 | -117.4 | -144.9 | -133.7 | -129.9 | extracted | met |
-| Power-down current, both rails, 1 us after the edge (uA) | <= 20 |  |  |  |  | 12.5 | extracted | met |
-| Output at the stated drive (-5 dBm), enabled from power-down (dBm) | >= 9 | 12.22 | 10.65 | 9.94 | 13.26 | 13.04 | extracted | met |
-| Start-up settling (ns) | <= 2000 | 1141 | 1296 | 1371 | 1023 | 1043 | extracted | met |
-| Model P1dB against the transistors (dB) | <= 0.5 | 0.08 | 0.08 | 0.07 | 0.23 | 0.20 | model against extracted | met |
-| Swing ratio at P1dB (signoff/pa_stack.toml) | <= 1.4 | 1.133 | | | | | extracted | met |
+| Loop modulus margin, least of driver and rail loops | >= 0.5 | 0.903 | 0.912 | 0.936 | 0.888 | 0.899 | extracted | met |
+| Idle output after enable, no input (dBm) | <= -50 | -133.7 | -122.3 | -137.2 | -136.4 | -133.4 | extracted | met |
+| Power-down current, both rails, 1 us after the edge (uA) | <= 20 |  |  |  |  | 12.6 | extracted | met |
+| Output at the stated drive (-5 dBm), enabled from power-down (dBm) | >= 9 | 11.95 | 10.24 | 9.57 | 12.96 | 12.80 | extracted | met |
+| Start-up settling (ns) | <= 2000 | 1140 | 1287 | 1371 | 1023 | 1042 | extracted | met |
+| Model P1dB against the transistors (dB) | <= 0.5 | 0.06 | 0.40 | 0.20 | 0.31 | 0.22 | model against extracted | met |
+| Swing ratio at P1dB (signoff/pa_stack.toml) | <= 1.4 | 1.135 | | | | | extracted | met |
+
+The reduced output-power range (low high) has the project's own rows in signoff/appian.toml,
+from the same run:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Total power at 0 dBm output (mW) | <= 14 | 13.98 |  |  |  |  | extracted | met |
+| Output P1dB (dBm) | >= 3 | 5.83 | 4.93 | 3.94 | 5.15 | 5.92 | extracted | met |
+| Transducer gain at 2.44 GHz (dB) | >= 6 | 9.08 | 7.67 | 6.62 | 10.40 | 10.43 | extracted | met |
+| Least Rollett K, 0.1 to 10 GHz | > 1 | 131 | 136 | 148 | 125 | 116 | extracted | met |
+| Largest \|Delta\|, 0.1 to 10 GHz | < 1 | 0.751 | 0.751 | 0.751 | 0.751 | 0.751 | extracted | met |
+| Loop modulus margin | >= 0.5 | 0.894 | 0.908 | 0.935 | 0.863 | 0.878 | extracted | met |
+| Peak device voltage through both changes of range and power-down, 1.98/1.32 V (V) | <= 1.32 | 1.315 | 1.443 | 1.422 | 1.261 | 1.278 | extracted | missed at ss_cold and ss_hot, pending |
+| Full range's compression at the reduced range's input P1dB, 1.98/1.32 V (dB) | >= 1 | 2.72 | 2.86 | 3.06 | 1.79 | 2.45 | extracted | met |
+| Power-down current from the reduced range (uA) | <= 20 |  |  |  |  | 13.0 | extracted | met |
+| Start-up settling with low high (ns) | <= 2000 | 1127 | 1256 | 1359 | 1015 | 1034 | extracted | met |
+| Model P1dB against the transistors (dB) | <= 0.5 | 0.05 |  | 0.10 |  | 0.05 | model against extracted | met |
+
+The reduced range's P1dB at the fast corners is read at their own rails from the runs that go on
+to change range (row p1db_low_fast). signoff/appian.toml ended SIGNOFF OPEN, with the one row
+stress_range in signoff/pending, and signoff/pa_stack.toml SIGNOFF PASS. `make release` therefore
+stops at appian, and the release waits for stress_range. At the reduced range's stress drive (its
+own input P1dB plus 3 dB, 1.0 to 2.5 dB above the full range's at 1.98 V and 1.32 V) the input
+swing puts 1.443 V on the inverter's PMOS at ss_cold and 1.422 V at ss_hot. The stacked devices
+stay at 1.28 V or less through every change of range. Three recorded attempts and the analysis
+are in the design notes (Reduced output-power range). The split also took the full range's P1dB
+at ss_hot from 9.48 to 9.18 dBm and its efficiency at tt from 35.2 to 34.8%, so the stretch goal
+at tt is now missed.
 
 The model's own P1dB and the transistors' are in the datasheet (Real-number model). The planted
-mirror slip was caught at ss_cold and ss_hot, where the two moved 0.81 and 0.51 dB apart in the CI
-run of 29ee43f as in that of e4bcbb9, and the Cc slip by the gain row. signoff/appian.toml and
-signoff/pa_stack.toml both ended SIGNOFF PASS with signoff/pending empty. `make release` in the
-working tree, on 033ed3a and d2f8097, which differ from 29ee43f only in documents, ended SIGNOFF
-PASS on both configurations (rc 0, about 46 minutes, with make step-compare and a one-core scratch
-run beside it). In the CI run the sparam and loop runs at ss_cold found their operating point by
-source stepping, and signoff gave no transient-fallback note (design review, P2).
+mirror slip was caught at ss_cold (1.07 dB) and one more corner, the Cc_b slip by the gain row
+at every corner (6.9 to 8.8 dB), and the range's planted fault, the B supply switch's gate on
+vss, by total_power_low (17.35 mW at tt). In the CI run the sparam runs at ss_cold, in both
+ranges, found their operating point only by ngspice's transient fallback (signoff notes it), where
+before the split they converged by source stepping (design review, P2). The loop runs there
+converged without it.
 
 Over mismatch the slow corners are a recorded run outside CI, `make mismatch`
-(doc/mismatch.txt). On e4bcbb9's circuits (run on 00a868d) every one of 20 samples at ss_cold
+(doc/mismatch.txt). It has not been run on the split M1 of 53e560d, which took 0.30 dB off P1dB
+at ss_hot. On e4bcbb9's circuits (run on 00a868d) every one of 20 samples at ss_cold
 read 9.44 to 10.39 dBm (sigma 0.24 dB) and at ss_hot 9.17 to 9.81 dBm, where the released design
 read 8.81 to 10.25 dBm at ss_cold with three samples under 9 dBm.
 
@@ -140,7 +171,10 @@ against known answers (tests/test_model.py). CI runs .ci/run, which installs wha
 (Icarus too) and calls `make test`.
 
 While designing, `make sim BENCH=power CORNER=tt` runs one testbench at one corner, and
-`make sim BENCH=model CORNER=tt` fits the model there and compares it with the transistors. After
+`make sim BENCH=model CORNER=tt` fits the model there and compares it with the transistors. The
+reduced range is run with `signoff sim signoff/appian.toml BENCH --at lowsel=1`, and the range
+testbench's changes of range with `signoff sim signoff/appian.toml range --at flip=1 --at vdd=1.98
+--at vddl=1.32`. After
 a sign-off run, `make plots` rewrites the datasheet's curves, doc/characteristics.rst and
 doc/model_agreement.rst from build/signoff/appian, and names that run's commit in the head of both
 files. It stops if the commit was not recorded. Four longer runs stay outside CI and rewrite
@@ -166,31 +200,36 @@ clean clone of its commit:
 | e4bcbb9 | 2468 s (41 min 8 s) | scratch RC-extraction power runs of the core on up to 2 cores, at times |
 | e7f6875 | 2329 s (38 min 49 s) | not recorded (the CI run of its landing) |
 | 29ee43f | 2002 s (33 min 22 s) | nothing |
+| 53e560d | 3174 s (52 min 54 s) | one second of pytest |
 
-The run of 29ee43f is the one behind the Results, and the design review's row D5 tells what
-changed between the earlier runs. In it the spec check of signoff/appian.toml took 1603 s and its
-faults 367 s, and .ci/run used 12982 s of CPU in all, 216 of the 240 core-minutes that 30 minutes
-on 8 cores allow. The aim is missed by about 3.5 minutes. The design notes (Sweep and stress run
-length) give where the time goes: the new bias costs about 6% a power run, the model bench is
-about a sixth of the CPU because it runs again in mirror_ratio_slip's fault check, and three
-levers that would each save a sixth or more of a power run were measured and left out, because
-each moves the figures that the rows judge. The spec check's last runs are the five model runs,
-which signoff starts after every other row.
+The run of 53e560d is the one behind the Results, and the design review's row D5 tells what
+changed between the earlier runs. In it the spec check of signoff/appian.toml took 2524 s and its
+faults 565 s, and .ci/run used 20289 s of CPU in all, 338 core-minutes against the 240 that
+30 minutes on 8 cores allow, so the aim is missed by about 23 minutes. The reduced range added
+most of it. The range testbench took 4092 s (68 core-minutes, against its budget of 40), and
+signoff starts its runs after every other row, so its five runs with the changes of range, about
+11 minutes each, set the end of the spec check. The split's larger netlists and saved nodes also
+made each power run about 15% longer (194 s against 169 s), and the model bench now runs three
+more times with low high. The design notes (Sweep and stress run length) give the levers that
+were measured for the power runs and left out because each moves the judged figures. The range
+testbench's sweep steps far from compression were not shortened, so that has no recorded
+comparison yet.
 
-Each testbench's runs in the spec check of 29ee43f took the times below, read from the first and
-last file of each run folder. Each power, powerdown and function run is one ngspice thread and
-signoff ran eight at a time, so these are close to CPU times. A model run holds up to four
-simulations at once, and as the only sign-off run at tt it used 231 s of CPU in 93 s.
+Each testbench's runs in the spec check of 53e560d took the times below, read from the first and
+last file of each run folder. Each power, powerdown, function and range run is one ngspice thread
+and signoff ran eight at a time, so these are close to CPU times. A model run holds up to four
+simulations at once.
 
 | Testbench | Runs | Time, all runs (s) | Each (s) |
 |---|---|---|---|
-| power | 50 | 8453 | 169 |
-| powerdown | 6 | 1863 | 311 |
-| model | 5 | 736 | 147 |
-| function | 5 | 424 | 85 |
-| startup | 5 | 27 | 5 |
-| loop | 5 | 8 | 2 |
-| sparam | 5 | 2 | 0.4 |
+| power | 50 | 9725 | 194 |
+| range | 8 | 4092 | 185 to 729 |
+| powerdown | 7 | 2549 | 364 |
+| model | 8 | 1515 | 189 |
+| function | 5 | 488 | 98 |
+| startup | 10 | 51 | 5 |
+| loop | 10 | 12 | 1 |
+| sparam | 10 | 6 | 0.6 |
 
 ## Files
 
