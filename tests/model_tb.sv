@@ -119,6 +119,28 @@ module model_tb #(
         amplitude = (low_drive + high_drive) / 2.0;
     endtask
 
+    // small-signal gain, compression and power-down in the range that low selects now
+    task automatic range_checks(input string prefix, input real range_gain, input real expect_p1db);
+        real gain, p1db, drop;
+        bit all_off;
+        gain_at(1e-4, gain);
+        report({prefix, "small_signal_gain"}, gain > range_gain - 0.001 && gain < range_gain + 0.001, gain);
+        compression(range_gain, p1db, drop);
+        report({prefix, "gain_at_p1db"}, drop > 0.999 && drop < 1.001, drop);
+        if (CHECK_P1DB_VALUE)
+            report({prefix, "p1db_value"}, p1db > expect_p1db - 0.01 && p1db < expect_p1db + 0.01, p1db);
+
+        enable = 1'b0;
+        all_off = 1'b1;
+        for (int i = 0; i < 7; i++) begin
+            src_amp = 0.01 * 2.0 ** i;
+            #1;
+            if (out_amp != 0.0) all_off = 1'b0;
+        end
+        report({prefix, "disabled_output_zero"}, all_off, out_amp);
+        enable = 1'b1;
+    endtask
+
     task automatic set_rails(input real stack, input real driver);
         vdd = stack;
         vddl = driver;
@@ -178,25 +200,8 @@ module model_tb #(
         pd_iddl_driven = file_value("pd_iddl_driven");
         pd_drive_v = file_value("pd_drive_v");
 
-        // small drive
-        gain_at(1e-4, gain);
-        report("small_signal_gain", gain > gain_param - 0.001 && gain < gain_param + 0.001, gain);
-
-        compression(gain_param, p1db, drop);
-        report("gain_at_p1db", drop > 0.999 && drop < 1.001, drop);
-        if (CHECK_P1DB_VALUE)
-            report("p1db_value", p1db > EXPECT_P1DB_DBM - 0.01 && p1db < EXPECT_P1DB_DBM + 0.01, p1db);
-
-        // power-down
-        enable = 1'b0;
-        all_off = 1'b1;
-        for (int i = 0; i < 7; i++) begin
-            src_amp = 0.01 * 2.0 ** i;
-            #1;
-            if (out_amp != 0.0) all_off = 1'b0;
-        end
-        report("disabled_output_zero", all_off, out_amp);
-        enable = 1'b1;
+        // small drive, compression and power-down
+        range_checks("", gain_param, EXPECT_P1DB_DBM);
 
         // efficiency at one output below every rail's saturation
         rails[0] = 1.62;
@@ -315,22 +320,7 @@ module model_tb #(
         low = 1'b1;
         #1;
         report("idle_current_low", near(idd, idle_idd(LOW_PARAM_FILE, 1'b0), 1e-12), idd);
-        gain_at(1e-4, gain);
-        report("low_small_signal_gain", gain > low_gain_param - 0.001 && gain < low_gain_param + 0.001, gain);
-        compression(low_gain_param, p1db, drop);
-        report("low_gain_at_p1db", drop > 0.999 && drop < 1.001, drop);
-        if (CHECK_P1DB_VALUE)
-            report("low_p1db_value", p1db > EXPECT_LOW_P1DB_DBM - 0.01 && p1db < EXPECT_LOW_P1DB_DBM + 0.01, p1db);
-
-        enable = 1'b0;
-        all_off = 1'b1;
-        for (int i = 0; i < 7; i++) begin
-            src_amp = 0.01 * 2.0 ** i;
-            #1;
-            if (out_amp != 0.0) all_off = 1'b0;
-        end
-        report("low_disabled_output_zero", all_off, out_amp);
-        enable = 1'b1;
+        range_checks("low_", low_gain_param, EXPECT_LOW_P1DB_DBM);
 
         // and back to the full range's gain
         low = 1'b0;
