@@ -201,9 +201,12 @@ clean clone of its commit:
 | e7f6875 | 2329 s (38 min 49 s) | not recorded (the CI run of its landing) |
 | 29ee43f | 2002 s (33 min 22 s) | nothing |
 | 53e560d | 3174 s (52 min 54 s) | one second of pytest |
+| e9f12bf | 3279 s (54 min 39 s) | 68 s of pytest (tests/test_model.py) in its first half |
 
 The run of 53e560d is the one behind the Results, and the design review's row D5 tells what
-changed between the earlier runs. In it the spec check of signoff/appian.toml took 2524 s and its
+changed between the earlier runs. The run of e9f12bf, which changes only documents, the pending
+reason and one test, gave the same values.csv and verdicts (spec 2608 s, faults 592 s, 20932 s of
+CPU). In it the spec check of signoff/appian.toml took 2524 s and its
 faults 565 s, and .ci/run used 20289 s of CPU in all, 338 core-minutes against the 240 that
 30 minutes on 8 cores allow, so the aim is missed by about 23 minutes. The reduced range added
 most of it. The range testbench took 4092 s (68 core-minutes, against its budget of 40), and
