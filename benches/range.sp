@@ -29,7 +29,7 @@ vshape shape 0 pwl(0 0 {edge} 0.1 {60/f0} 0.1 {60/f0 + edge} 0.70795 {360/f0} 0.
 * flip run timing, in cycles of f0
 * full range to 660, reduced to 1860, full to 3060, reduced to 4260, then power-down to 4860
 * Each change of range is followed for 1200 cycles (490 ns), because the slow end of the low
-* filter moves g1b over about 400 ns and g2 and g3 settle with about 200 ns.
+* filter lets g1b go over a few hundred ns and g2 and g3 settle with about 200 ns.
 .csparam rise_1={660/f0}
 .csparam fall_1={1860/f0}
 .csparam rise_2={3060/f0}

@@ -183,10 +183,11 @@ output held at vss, so only the 40-finger segment, driven by 3/8 of the inverter
 signal. The reduced range's output P1dB is set where that part of the inverter clips, 3.94 to
 5.92 dBm over the corners, and its gain rises about 2 dB with the drive before it compresses.
 
-low is filtered on chip in two stages. The first (about 130 ns) switches the inverter part and
-clamps the segment's gate, the second, a few hundred ns later, releases the clamp when the full
-range returns, so the segment is let go only once its drive is back. A change of range therefore
-takes effect within about 0.5 us. Power-down works from either range, and start-up with low high.
+low is filtered on chip in two stages. The first (about 130 ns by hand) switches the inverter part
+and clamps the segment's gate, the second, a few hundred ns later, releases the clamp when the
+full range returns, so the segment is let go only once its drive is back. The range testbench
+follows each change for 490 ns, and at the end of each window the output had reached that range's
+level (pout_full_again and pout_reduced_again in the range runs). Power-down works from either range, and start-up with low high.
 
 The range's rows are the project's own, in signoff/appian.toml, and appear in the table above
 after swing_ratio. The stress through a change of range (stress_range) is open: at the reduced

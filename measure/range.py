@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the range testbench: the reduced range's sweep, and the flip run's drive, gains and stress."""
 
-import math
 import os
 import sys
 from pathlib import Path

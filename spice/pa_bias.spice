@@ -14,8 +14,8 @@ XCF pd_rc vss cap_cmim w=18u l=18u
 * low filter, in two stages so that the range changes in order
 * low_f switches the B inverter's supply and output, and clamps g1b through XLB2, over about
 * 130 ns (by hand, with the gates it drives), far slower than the rail loop, which crosses at 29 to
-* 40 MHz. At 0.5 pF the switched inverter's 2.5 mA left the rail in 80 ns, vdrv overshot by 45 to
-* 60 mV and the inverter PMOS reached 1.33 V at ss_cold with 1.98 V. low_s follows low_f by a few
+* 40 MHz. At 0.5 pF the switched inverter's 2.5 mA left the rail in 80 ns, vdrv overshot by about
+* 55 mV and the inverter PMOS reached 1.33 V at ss_cold with 1.98 V (schematic). low_s follows low_f by a few
 * hundred ns and holds XLB, so g1b is let go only once the B inverter drives out_b again.
 XRL1 low low_f vss rppd w=0.5u l=115u b=0
 XCL1 low_f vss cap_cmim w=27u l=27u

@@ -30,9 +30,10 @@ XSB vdrv_b low_f vdrv vdrv sg13_lv_pmos w=600u l=0.13u ng=120
 * the gate overlaps at 6 dBm in, g1b followed it, and XMPB pumped the floating vdrv_b down to
 * -0.14 V, which would put vddl plus 0.14 V across XSB. At 40 um the dip is about -0.1 V.
 XOB out_b low_f vss vss sg13_hv_nmos w=40u l=0.45u ng=4
-* 25 kohm keeper: vdrv_b idles near 0.7 V and stays above 0.33 V at the stress drive, so XSB
-* keeps under 1 V there. It passes about 15 uA in the reduced range. Past the stress drive vdrv_b
-* still falls, to -0.06 V at 6 dBm in at ss_hot.
+* 25 kohm keeper: vdrv_b idles near 0.7 V, and under the stress drive it fell to about 0.2 V at
+* ss_cold with 1.98 V, which leaves XSB at 1.15 V or less in every range change run. It passes
+* about 15 uA in the reduced range. Past the stress drive vdrv_b still falls, to -0.06 V at 6 dBm
+* in at ss_hot.
 XRK vdrv vdrv_b vss rppd w=0.5u l=48u b=0
 
 * feedback and gate resistor

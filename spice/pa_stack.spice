@@ -6,10 +6,10 @@
 * 144 x 5 um: the 0.4 V that g1 swings at ss_hot must give about 22 mA of fundamental
 * M1 in two segments, 40 fingers on g1 (A) and 104 on g1b (B). In the reduced range g1b sits at
 * vss and A alone is driven, by 3/8 of the inverter, so g1 swings more for the same input and
-* the reduced range compresses near the full range's input P1dB. With the driver split like M1
-* it compressed 3.3 dB later, and the full range went past 1.32 V at that drive. 36 fingers left
-* the reduced P1dB near 2.9 dBm at ss_hot, estimated for the drawn core; 40 add about 0.12 mW
-* at 0 dBm output.
+* the reduced range compresses 1.0 to 2.5 dB of drive after the full range at 1.98 V and 1.32 V.
+* With the driver split like M1 it compressed 3.3 dB later, and the full range went past 1.32 V at
+* that drive. 36 fingers left the reduced P1dB near 2.9 dBm at ss_hot, estimated for the drawn
+* core; 40 add about 0.12 mW at 0 dBm output by hand.
 XM1 d1 g1 vss vss sg13_lv_nmos w=200u l=0.13u ng=40
 XM1B d1 g1b vss vss sg13_lv_nmos w=520u l=0.13u ng=104
 XM2 d2 g2i d1 vss sg13_lv_nmos w=720u l=0.13u ng=144
@@ -48,11 +48,12 @@ XCLB g1b pd_rc vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 * g1b range clamps
 * XLB2 on the fast end of pa_bias's low filter clamps g1b as soon as the B inverter stops, and
 * XLB on the slow end lets it go only once the B inverter drives out_b again and Cc_b has charged.
-* With the slow clamp alone g1b sat near its bias, undriven, for most of the first 400 ns of the
-* reduced range, and on the way back its mean overshot by 0.15 V, which put 1.51 V on M3 at
-* ss_cold with 1.98 V (schematic).
-* XLB also sinks ref_b's 75 uA through Rb_b, so ref_b sits near 0.12 V and XMOB's Vds stays under
-* 1.2 V. 60 um holds g1b's mean down while its gate falls to about 0.7 V at ss_cold.
+* With a 20 um slow clamp alone g1b sat near its bias, undriven, for about the first 300 ns of the
+* reduced range, and on the way back its mean overshot, which put 1.43 V on M3 at ss_cold with
+* 1.98 V (schematic), 1.51 V with a slower low_s. XLB at 60 um and XLB2 were run together, so
+* which of the two removed the overshoot is not known.
+* XLB also sinks ref_b's 75 uA through Rb_b, so ref_b sat near 0.12 V with the 20 um clamp and
+* XMOB's Vds stays under 1.2 V.
 XLB g1b low_s vss vss sg13_hv_nmos w=60u l=0.45u ng=6
 XLB2 g1b low_f vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
