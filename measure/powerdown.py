@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the powerdown testbench: stress through the disable edge, and the rails' current after it."""
+"""Figures of the powerdown testbench: stress through the disable and enable edges, and the rails' current in between."""
 
 import math
 import sys
@@ -13,6 +13,10 @@ import waves
 from waves import MeasureError
 
 CURRENT_COLUMNS = ("time", "src", "idd", "iddl", "hg", "vdrv")
+
+# The run ends well after the enable edge, where the output must be back within this of its level
+# before the disable edge. A run that ends before then has not shown the whole enable transient.
+RETURN_DB = 0.5
 
 
 def whole_cycles(time):
@@ -32,9 +36,12 @@ def measure(folder=None):
     found = sweep.compression(sweep.read_sweep(folder / "sweep.txt"))
     figures = {"pin1db_dbm": found.pin_dbm}
 
-    drive = waves.read_table(folder / "stress_drive.txt", ("time", "src"))
+    drive = waves.read_table(folder / "stress_drive.txt", ("time", "src", "out"))
     figures["pin_stress_dbm"] = sweep.check_drive(drive["time"], drive["src"], sweep.stress_dbm(found), "the powerdown run")
-    figures |= stress.stress_figures(stress.device_peaks(folder / "peaks.txt"))
+    figures |= stress.stress_figures(stress.device_peaks(folder / "peaks_powerdown.txt"))
+    figures |= enable_figures(folder, sweep.stress_dbm(found), waves.harmonic(drive["time"], drive["out"]))
+    if figures["vstress_enable_v"] < figures["vstress_v"]:
+        raise MeasureError("the whole run's peak is below the peak up to the enable edge, which is part of it")
 
     blocks = waves.read_blocks(folder / "current.txt", CURRENT_COLUMNS)
     if len(blocks) != 2:
@@ -47,6 +54,26 @@ def measure(folder=None):
     figures["idd_off_ua"] = rail_current_ua(undriven)
     figures["hg_v"] = float(np.mean(driven["hg"]))
     figures["vdrv_v"] = float(np.mean(driven["vdrv"]))
+    return figures
+
+
+def enable_figures(folder, stress_dbm, out_before):
+    """Peaks over the whole run, and the output after the enable edge against the output before pd rose."""
+    blocks = waves.read_blocks(folder / "enable.txt", ("time", "src"))
+    if len(blocks) != 2:
+        raise MeasureError(f"enable.txt holds {len(blocks)} blocks, not the enable edge's and the last window")
+    edge, last = blocks
+    if "out" not in last:
+        raise MeasureError("enable.txt: the last window has no column out")
+    sweep.check_drive(edge["time"], edge["src"], stress_dbm, "the enable edge")
+    sweep.check_drive(last["time"], last["src"], stress_dbm, "the end of the enabled run")
+    back_db = waves.load_dbm(waves.harmonic(last["time"], last["out"])) - waves.load_dbm(out_before)
+    if abs(back_db) > RETURN_DB:
+        raise MeasureError(f"the output at the end is {back_db:+.2f} dB from its level before power-down, so the amplifier had not come back")
+    peaks = stress.device_peaks(folder / "peaks.txt")
+    figures = {f"vpk_enable_{device}": value for device, value in peaks.items()}
+    figures["vstress_enable_v"] = max(peaks.values())
+    figures["pout_back_db"] = back_db
     return figures
 
 
