@@ -1,6 +1,6 @@
 * pa_bias: class-AB bias for M1, vbp and the rail regulator for the driver, power-down switches
 
-.subckt pa_bias vddl iref pd low ref ref_b pd_rc low_f low_s vbp vdrv hg vss
+.subckt pa_bias vddl iref pd low ref ref_b pd_rc pd_hold low_f low_s vbp vdrv hg vss
 
 * junction areas and perimeters are left unset, so the kit's MOS models compute them
 
@@ -120,6 +120,28 @@ XNS ns nb1 vss vss sg13_lv_nmos w=120u l=3u ng=12
 XNW hg vddl_sw nw vss sg13_lv_nmos w=80u l=0.13u ng=16
 XHU hg vddl_sw vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
 
+* enable hold
+* pd_hold holds rfin and M1's references at vss after pd falls, until the driver rail has
+* settled. The PTAT core, and with it the rail's target, starts 90 to 240 ns after pd falls, and
+* until then the comparator keeps the header off while the biased inverter draws on vdrv. The header
+* then comes on hard and vdrv overshoots, which the stack must not see with its gate and its drive
+* let go.
+* XHP charges pd_hold whenever the switched rail is down. Once the PTAT core runs, XHN, a copy of
+* its current, ramps pd_hold down, and the clamps let go gradually 110 to 160 ns after the header
+* has come on.
+XHP pd_hold vddl_sw vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
+* 24 um sets the ramp, with pd_hold's 0.5 pF and, behind XRC in pa_driver, pdc's
+XHN pd_hold nb1 hn vss sg13_lv_nmos w=24u l=3u ng=1
+* XHS cuts XHN's leakage in power-down, about 0.5 uA at ff_hot with nb1 at vss.
+XHS hn vddl_sw vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XCH pd_hold vss cap_cmim w=18u l=18u
+
+* reference clamps
+* pa_stack's 2 um clamps on g1 and g1b only hold against leakage, because the mirror is off in
+* power-down. Once it runs they leave g1 near 0.3 V, so each reference is held with its 75 uA.
+XHR ref pd_hold vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XHRB ref_b pd_hold vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
 * estimated wire loads, removed once the block is drawn
 XWR ref vss cparasitic c=10f
 XWRB ref_b vss cparasitic c=10f
@@ -127,6 +149,7 @@ XWL1 low_f vss cparasitic c=10f
 XWL2 low_s vss cparasitic c=10f
 XWB vbp vss cparasitic c=10f
 XWH hg vss cparasitic c=10f
+XWP pd_hold vss cparasitic c=10f
 XWI iref vss cparasitic c=10f
 
 .ends pa_bias

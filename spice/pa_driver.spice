@@ -1,6 +1,6 @@
 * pa_driver: resistive-feedback inverter driving the bottom gate g1
 
-.subckt pa_driver vddl rfin pd low_f vbp vdrv hg g1 g1b vss
+.subckt pa_driver vddl rfin pd pd_hold low_f vbp vdrv hg g1 g1b vss
 
 * input blocks, large next to the gates they drive
 * The Metal5 plates, about 7 aF/um2 to the substrate, sit on rfin, which the source drives.
@@ -60,9 +60,9 @@ XCD2 vdrv_b vss cap_cmim w=82u l=82u
 
 * power-down
 * The clamp shorts rfin, not the inverter input, because XCP would still carry the drive to inp.
-* The clamp's gate is filtered over about 30 ns, because cutting the drive at once kicks the
-* drain through the choke and put M3 at 1.289 V at ss_cold with 1.98 V.
-XRC pd pdc vss rppd w=0.5u l=115u b=0
+* The clamp's gate follows pa_bias's pd_hold, filtered over about 30 ns, because cutting the
+* drive at once kicks the drain through the choke and put M3 at 1.289 V at ss_cold with 1.98 V.
+XRC pd_hold pdc vss rppd w=0.5u l=115u b=0
 XCC2 pdc vss cap_cmim w=18u l=18u
 XMC rfin pdc vss vss sg13_hv_nmos w=320u l=0.45u ng=32
 * In power-down out would sit near 0 V under XMP's gate at vddl. About 2 uA through XRU lifts it to 0.15 V or more.
