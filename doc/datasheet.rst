@@ -98,9 +98,10 @@ Absolute maximum ratings
      - dBm
 
 The device limit was checked at both rails' maximum with the drive 3 dB past each corner's own
-input P1dB, in power-down with that drive still applied, and over 40 mismatch samples at the
-fast corners. The highest peak over every such run is in the characteristics table (rows stress,
-stress_powerdown and stress_mismatch). No sign-off run went past these ratings.
+input P1dB, in power-down with that drive still applied, through the enable edge with that drive
+on, and over 40 mismatch samples at the fast corners. The highest peak over every such run is in
+the characteristics table (rows stress, stress_powerdown, stress_mismatch and stress_enable). No
+sign-off run went past these ratings.
 
 Part of M3's margin comes from the choke fixture. Its Q = 10 is a 5.2 ohm series resistance at DC
 as well, which drops the drain's average by about 45 mV at compression. With a choke of twice the
@@ -157,6 +158,22 @@ The corners are tt (1.8 V, 1.2 V, 27 C), ss_cold and ss_hot (ss devices, wcs pas
 1.08 V, -40 and 85 C) and ff_cold and ff_hot (ff devices, bcs passives, 1.98 V, 1.32 V, -40 and
 85 C). The operating drive of -5 dBm is 1.0 dB past the input P1dB at tt (-5.96 dBm) and 1.6 to
 2.2 dB past it at the slow corners, and the function rows judge the output there.
+
+Power-down and enable
+---------------------
+
+With pd high the mirror's rail is switched off, g1, g1b and rfin are clamped to vss, the header
+is turned off and the ladder keeps dividing the stack rail. The input drive may stay applied.
+
+When pd falls, the bias, the PTAT reference and the driver's rail regulator start at once, but the
+input and M1's references stay clamped to vss until the regulated rail has settled. The clamps let
+go gradually, 105 to 160 ns after the regulator has taken over the header, and g1 reaches 90% of
+its bias 245 to 370 ns after pd falls. The stack current then rises to its settled value without
+overshoot. With the drive already on at input P1dB + 3 dB and vdd at 1.98 V, the output came
+within 0.5 dB of its settled level 300 to 450 ns after pd fell. These timings come from scratch
+runs of the whole amplifier (pa_stack extracted) at tt, ss_cold, ff_cold and ff_hot
+with vddl at 1.32 V, and at ss_cold and ss_hot with 1.08 V. The stress through this edge is row
+stress_enable.
 
 Electrical characteristics
 --------------------------

@@ -677,6 +677,111 @@ amplifier starves at 1.08 V, which suits drop-out, but its output stops about 0.
 and could not lift the header's gate far enough at ff_hot. The comparator that replaced it swings
 from vss to vddl.
 
+**M3 at 1.56 V when enabled under the stress drive.** The datasheet allows the absolute maximum
+drive in power-down, so pd may fall with it applied. The powerdown bench now does that: after the
+undriven window it turns the drive back on, lowers pd 200 ns later and runs 700 ns more. On
+6ceaffd it read 1.564 V on M3 at ss_cold and 1.419 V at tt with 1.98 V and 1.32 V (signoff sim
+powerdown, pa_stack extracted), against 1.265 and 1.223 V up to the enable edge.
+
+A scratch deck that starts in power-down with the drive on and lowers pd at 100 ns, with node
+dumps, showed the cause (1.697 V on M3 at ss_cold, 1.98 V and 1.32 V, -1.68 dBm). The switched rail
+came up 60 ns after the edge, but the PTAT core started only 170 ns after the edge, once XRSU had
+charged the start-up device's gate. Until then the comparator saw string current and no PTAT
+current, so it held hg near vddl and the header off, while the inverter, already biased from the
+mirror, drew vdrv down from 0.92 to 0.43 V. The header then came on fully, vdrv overshot to 1.17 V,
+out rose by about 0.5 V and lifted g1 through Cc, and with the drive on g1 peaked at 1.19 V. The
+stack current reached about 90 mA averaged over a cycle, the drain rang up to 3.6 V, and M3 took
+it. Earlier in the same run the rfin clamp had already let the drive through while vbp still sat at
+vdrv, which put 1.33 V on XMPB. Without drive the same kick gave a pulse of 0.43 V at the load at
+ff_cold and 0.44 V at ss_cold with 1.98 V.
+
+pd_hold, made in pa_bias, now holds rfin (XMC, through XRC) and both references (XHR and XHRB,
+4 um) at vss until the rail has settled. XHP charges it whenever the switched rail is down, and a
+copy of the PTAT current (XHN, 24 um) ramps it down once the core runs, so the release follows the
+core's start wherever that falls. pa_stack's own 2 um clamps stay on pd_rc, so the disable edge
+and the drawn core are unchanged. A first attempt put those 2 um clamps on pd_hold, with XHN at
+12 um. Once the mirror ran they held g1 only at 0.13 V with 1.32 V and at 0.27 to 0.41 V with
+1.08 V, so the kick still reached M1 (42 mA of stack current at ss_cold, 1.62 V and 1.08 V, no
+drive), and at ss_cold the output 700 ns after the edge was still 0.57 dB short. Ammeters on
+pd_hold in a scratch copy showed XHN's 2.2 uA coming 0.7 uA from XCH and 1.5 uA through XRC from
+pdc, so XMC's gate sets most of the ramp. Another ammeter showed XHN leaking 0.49 uA in power-down
+at ff_hot. A 4 um switch under it, gated by the switched rail, took the power-down current back to
+12.6 uA, but in the CI run of a7655c2 the operating points of the power, loop and range benches at
+ss_cold then came only from ngspice's transient fallback. Loop runs at ss_cold, each without one of
+the new devices, put that on the switch, so it was taken out and the leakage stays.
+
+The rfin clamp has to be on the hold as well. With XRC back on pd, so that only the references
+were held, the same deck put 1.383 V on XMPB at ss_cold with 1.98 V and 1.32 V, because the drive
+reached the inverter while vbp still sat at vdrv. The clamp's gate now returns through pd_hold
+instead of pd, which moves the range testbench's changes of range slightly. With flip=1 at 1.98 V
+and 1.32 V XMP read 1.3155, 1.4427 and 1.4219 V at tt, ss_cold and ss_hot, against 1.3152,
+1.4426 and 1.4216 V on 9b69c9c, and 1.3152 V at tt with XRC back on pd (signoff sim range).
+
+.. list-table:: Scratch runs of the deck above on the built circuit, pa_stack extracted, pd falling
+   at 100 ns, times in ns after the edge. The stack current is averaged over a cycle.
+   :header-rows: 1
+
+   * - Corner, vdd / vddl, drive
+     - PTAT core up
+     - Header on
+     - g1 at 90%
+     - Stack current, peak / settled (mA)
+     - Peak device voltage (V)
+   * - tt, 1.98 / 1.32 V, -1.5 dBm
+     - 124
+     - 139
+     - 295
+     - 31.7 / 30.9
+     - 1.237 (M2)
+   * - ss_cold, 1.98 / 1.32 V, -1.72 dBm
+     - 169
+     - 190
+     - 342
+     - 32.0 / 31.2
+     - 1.243 (M3)
+   * - ss_cold, 1.98 / 1.08 V, -1.43 dBm
+     - 234
+     - 260
+     - 366
+     - 31.7 / 30.9
+     - 1.237 (M3)
+   * - ss_hot, 1.98 / 1.08 V, -1.1 dBm
+     - 192
+     - 202
+     - 354
+     - 28.8 / 28.0
+     - 1.211 (XMP)
+   * - ff_cold, 1.98 / 1.32 V, -2.29 dBm
+     - 97
+     - 112
+     - 243
+     - 31.9 / 31.1
+     - 1.256 (M2)
+   * - ff_hot, 1.98 / 1.32 V, -2.21 dBm
+     - 91
+     - 99
+     - 257
+     - 30.4 / 29.7
+     - 1.263 (M2)
+   * - ss_cold, 1.62 / 1.08 V, no drive
+     - 234
+     - 261
+     - 367
+     - 4.9 / 4.8
+     -
+   * - ss_hot, 1.62 / 1.08 V, no drive
+     - 192
+     - 204
+     - 357
+     - 5.2 / 5.2
+     -
+
+Without drive the pulse at the load is now 0.05 V at ff_cold and 0.07 V at ss_cold with 1.98 V.
+With drive, M2 reads up to 17 mV more after the enable edge than the settled stress run does (at
+ff_hot), because g2 sags by about 50 mV as the stack current starts and recovers through the
+ladder over a few hundred ns. signoff sim powerdown at ss_cold and ss_hot with 1.98 V and 1.08 V,
+which the sign-off does not run, read 1.248 and 1.222 V over the whole run.
+
 Slow corners over mismatch
 --------------------------
 

@@ -312,6 +312,12 @@ characteristics.
        transient fallback finished); loop at ss_cold converged without it. Its figures there
        equal those of make signoff in the working tree on the same circuits, and the cause was
        not looked for.
+   * - E1
+     - critical
+     - Enabled under the stress drive at ss_cold, 1.98 V: the header comes on late and hard, g1
+       overshoots, and M3 reads 1.564 V.
+     - pd_hold clamps rfin and M1's references until the driver rail has settled.
+     - powerdown, row stress_enable.
    * - L1
      - major
      - ss_hot: M1 carries about 22 mA of fundamental, so each ohm of vss shared between M1's

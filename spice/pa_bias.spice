@@ -127,13 +127,13 @@ XHU hg vddl_sw vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
 * then comes on hard and vdrv overshoots, which the stack must not see with its gate and its drive
 * let go.
 * XHP charges pd_hold whenever the switched rail is down. Once the PTAT core runs, XHN, a copy of
-* its current, ramps pd_hold down, and the clamps let go gradually 110 to 160 ns after the header
+* its current, ramps pd_hold down, and the clamps let go gradually 105 to 160 ns after the header
 * has come on.
 XHP pd_hold vddl_sw vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
-* 24 um sets the ramp, with pd_hold's 0.5 pF and, behind XRC in pa_driver, pdc's
-XHN pd_hold nb1 hn vss sg13_lv_nmos w=24u l=3u ng=1
-* XHS cuts XHN's leakage in power-down, about 0.5 uA at ff_hot with nb1 at vss.
-XHS hn vddl_sw vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* 24 um sets the ramp with pd_hold's 0.5 pF and, behind XRC in pa_driver, pdc's capacitance.
+* It leaks about 0.5 uA in power-down at ff_hot. A switch under it, gated by the switched rail,
+* cut that but left the operating point at ss_cold to ngspice's transient fallback.
+XHN pd_hold nb1 vss vss sg13_lv_nmos w=24u l=3u ng=1
 XCH pd_hold vss cap_cmim w=18u l=18u
 
 * reference clamps

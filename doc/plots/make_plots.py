@@ -393,9 +393,9 @@ def table_rst(rows, source):
             "and swing_ratio comes from the drawn core's own run against signoff/pa_stack.limits.toml.",
             "The rows after swing_ratio are the project's own rows in signoff/appian.toml. They cover the",
             "enable edge under the stress drive and the reduced output-power range, which is selected by",
-            "driving the pin low high. A row judged away",
-            "from its corner's own settings names them in its description, such as lowsel=1 for the reduced",
-            "range and flip=1 for the run that changes range under drive."]
+            "driving the pin low high. A row judged away from its corner's own settings names them in its",
+            "description, such as lowsel=1 for the reduced range and flip=1 for the run that changes range",
+            "under drive."]
     lines = table_head(source, text, "13 30 9 11 11 8 10 16",
                        ["Row", "What it is", "Limit", "Least", "Greatest", "Typical (tt)", "Source", "Status"])
     for row in rows:
