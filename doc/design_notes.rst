@@ -886,6 +886,16 @@ resistor body before the GDS is written.
 **The kit's cap_cmim generator stops a side at 30 um.** C2 is 63 um square, well inside the kit's
 MIM rules, so the script passes wmax and lmax.
 
+**The kit's KLayout deck does not flag Mn.e.** Its M1.e and M2.e to M5.e checks take the
+separation of each metal from its own part wider than the rule's width, and KLayout finds no pair
+there: run_drc.py on a test GDS of two 0.5 um Metal2 lines 0.21 um apart over 5 um reports no
+violation, and the sign-off's drc check runs the same rule decks. The layout script therefore keeps
+0.24 um by its own dimensions wherever a line wider than 0.39 um runs more than 1 um beside other
+metal of its layer: g1's link in the vss plate's slot on M2 and ref_b's trunk under the strap's M3.
+In build/pa_stack.gds a KLayout space check of 0.24 um over runs of more than 1 um finds nothing
+on Metal2 to Metal5, and one of 0.22 um beside Metal1 wider than 0.3 um (M1.e) finds nothing
+either.
+
 Real-number model
 -----------------
 

@@ -158,9 +158,10 @@ set ref_v [expr {$rb_x - 1.5}]
 set lb_x [expr {$rbb_x + $rb_w + 1.2}]
 
 # RF path on M2: vss, d1, d2 and drain plates, with a slot in the vss plate for g1
+# g1's link in the slot is wider than 0.39 um, so it keeps 0.24 um (Mn.e) from the plate all round.
 set rail [expr {[lindex [channel 0] 0] + 0.13 + $band}]
 rect metal2 0 $floor [expr {$tie_x + 0.41}] $rail
-area [expr {$g1_x - 0.21}] [expr {$floor + 0.41}] [expr {$right(M1A) + 0.06}] [expr {$floor + 2.08}]
+area [expr {$g1_x - 0.24}] [expr {$floor + 0.41}] [expr {$right(M1A) + 0.06}] [expr {$floor + 2.08}]
 erase metal2
 rect via1 [expr {$left_end + 0.1}] $floor [expr {$tie_x + 0.3}] [expr {$floor + 0.36}]
 foreach net {d1 d2 drain} k {0 1 2} {
@@ -213,7 +214,7 @@ rect metal1 $g1b_x [expr {$floor - 1.25}] [expr {$g1b_x + 0.9}] [expr {$floor + 
 # in the slot of the vss plate, below the strap's vias, and comes down outside g1b.
 rect metal1 $left(M1A) [expr {$floor + 1.58}] [expr {$right(M1A) - 0.15}] [expr {$base + 0.23}]
 rect via1 [expr {$left(M1A) + 0.2}] [expr {$floor + 1.6}] [expr {$right(M1A) - 0.35}] [expr {$floor + 1.82}]
-rect metal2 $g1_x [expr {$floor + 0.62}] [expr {$right(M1A) - 0.15}] [expr {$floor + 1.87}]
+rect metal2 $g1_x [expr {$floor + 0.65}] [expr {$right(M1A) - 0.18}] [expr {$floor + 1.84}]
 rect via1 $g1_x [expr {$floor + 0.7}] [expr {$g1_x + 0.9}] [expr {$floor + 1.8}]
 rect metal1 $g1_x [expr {$floor - 1.25}] [expr {$g1_x + 0.9}] [expr {$floor + 1.87}]
 
@@ -328,10 +329,11 @@ pin ref metal3 $middle [expr {$floor - 1.5}]
 # ref's trunk and outer fingers box ref_b's trunk in, so ref_b leaves it on M4 through a notch in
 # the vss plate, right of XCRB. It comes down to XCRB's top plate and turns back on M3 to XRBB.
 set hop_x [expr {$crb_x + $cr_ext + 0.5}]
-rect metal3 [expr {$left_ref + $ref_w - $drain_w}] [expr {$floor + 1.2}] [expr {$right_ref + $drain_w}] [expr {$floor + 1.84}]
+# The trunk stops 0.24 um (Mn.e) below the strap's M3.
+rect metal3 [expr {$left_ref + $ref_w - $drain_w}] [expr {$floor + 1.2}] [expr {$right_ref + $drain_w}] [expr {$floor + 1.81}]
 area [expr {$hop_x - 0.25}] $floor [expr {$hop_x + 1.25}] $strap_low
 erase metal4
-rect via3 $hop_x [expr {$floor + 1.25}] [expr {$hop_x + 1}] [expr {$floor + 1.79}]
+rect via3 $hop_x [expr {$floor + 1.25}] [expr {$hop_x + 1}] [expr {$floor + 1.76}]
 rect metal4 $hop_x [expr {$rbb_y + 0.05}] [expr {$hop_x + 1}] [expr {$floor + 1.84}]
 foreach via {via3 via4 via5} {
     rect $via $hop_x [expr {$rbb_y + 0.05}] [expr {$hop_x + 1}] [expr {$rbb_y + 1.05}]
